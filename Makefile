@@ -1,0 +1,47 @@
+# holdcurrent_vecmod build and checks
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := vm_inbuf vm_ppf vm_cell vm_drv vm_sum vm_bias
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+AC_RUN := build/signoff/vecmod.sim.ac/spec/ac/tt
+
+.PHONY: all netlists benches ac check signoff pending clean
+all: netlists rtl table synth benches
+
+# xschem leaf cells to SPICE
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+# benches written from the decoder's table
+benches: build/benches/ac.sp
+
+build/benches/ac.sp: benches/ac_gen.tcl build/ctrl/decode_table.txt
+	@mkdir -p $(@D)
+	tclsh benches/ac_gen.tcl build/ctrl/decode_table.txt $@
+
+# the 64-state .ac run at the typical corner, with its state table
+ac: all
+	signoff sim signoff/vecmod.toml ac --corner tt --samples 0
+	SIGNOFF_DIR=$(AC_RUN) tclsh benches/ac_post.tcl
+
+# everything CI runs
+check: all test signoff pending
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+include $(wildcard mk/*.mk)

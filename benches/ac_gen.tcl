@@ -1,0 +1,102 @@
+#!/usr/bin/env tclsh
+# Writes the 64-state .op/.ac deck from the decoder's table.
+# Usage: tclsh benches/ac_gen.tcl TABLE DECK
+
+lassign $argv table_path deck_path
+if {$deck_path eq ""} {
+    puts stderr "usage: ac_gen.tcl TABLE DECK"
+    exit 2
+}
+
+# decoder table
+set states {}
+set file [open $table_path]
+foreach line [split [read $file] \n] {
+    if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+    if {[llength $line] != 5 || ![string is integer -strict [lindex $line 0]]} {
+        error "$table_path: can't read '$line'"
+    }
+    lassign $line code si mi sq mq
+    lappend states [list $code $si $mi $sq $mq]
+}
+close $file
+if {[llength $states] != 64} {
+    error "$table_path: [llength $states] states, not 64"
+}
+foreach state $states index [lsort -integer [lmap state $states {lindex $state 0}]] {
+    if {[lindex $state 0] != $index} { error "$table_path: codes are not 0 to 63 in order" }
+}
+
+# steering sources, one a bit, through the register's output resistance
+set bits {SI MI0 MI1 MI2 MI3 MI4 SQ MQ0 MQ1 MQ2 MQ3 MQ4}
+proc levels {si mi sq mq} {
+    set out [list $si]
+    for {set k 0} {$k < 5} {incr k} { lappend out [expr {($mi >> $k) & 1}] }
+    lappend out $sq
+    for {set k 0} {$k < 5} {incr k} { lappend out [expr {($mq >> $k) & 1}] }
+    return $out
+}
+
+set deck [open $deck_path w]
+puts $deck "* vecmod 64 states, .op and .ac (written by benches/ac_gen.tcl from the decoder's table)"
+puts $deck {
+.include $ROOT/spice/vecmod.spice
+.include $ROOT/benches/bench_parts.spice
+
+* supplies: the IP's own, and the load's and reference's
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+
+* 100 ohm differential source, AC-coupled inside the IP
+vsrcp srcp 0 dc 0 ac 0.5
+vsrcn srcn 0 dc 0 ac 0.5 180
+rsrcp srcp inp 50
+rsrcn srcn inn 50
+
+* enable and reference
+ven enable 0 {vdd}
+ren enable en 100
+xiref iref vddl 0 vm_iref_source
+}
+foreach bit $bits {
+    set node [string tolower $bit]
+    puts $deck "v$node ${node}_drive 0 0"
+    puts $deck "r$node ${node}_drive $node 1k"
+}
+puts $deck "
+xdut inp inn outp outn en iref [string tolower $bits] vdd 0 vecmod
+xload outp outn vddl 0 vm_load
+"
+
+# gm devices probed in every state
+set probes {}
+foreach axis {I Q} {
+    for {set k 0} {$k < 5} {incr k} {
+        for {set j 0} {$j < (1 << $k)} {incr j} {
+            foreach device {xmgp xmgn} {
+                lappend probes "@m.xdut.xarr.xc$axis${k}_$j.$device.msky130_fd_pr__nfet_01v8\[id\]"
+            }
+        }
+    }
+}
+
+puts $deck ".control"
+puts $deck "set appendwrite"
+puts $deck "let vhigh = @vdd\[dc\]"
+puts $deck "save v(outp) v(outn) v(inp) v(inn) i(vdd) v(xdut.sump) v(xdut.sumn) v(xdut.tap) v(xdut.vcas) v(xdut.vg) v(xdut.ip) v(xdut.qp)"
+foreach probe $probes { puts $deck "save $probe" }
+foreach state $states {
+    lassign $state code si mi sq mq
+    puts $deck "\n* code $code"
+    foreach bit $bits level [levels $si $mi $sq $mq] {
+        set node [string tolower $bit]
+        puts $deck "alter v$node dc = [expr {$level ? {vhigh} : 0}]"
+    }
+    puts $deck "op"
+    puts $deck "write ac_op.raw"
+    puts $deck "ac lin 168 2.40G 2.4835G"
+    puts $deck "write ac_ac.raw v(outp) v(outn) v(inp) v(inn)"
+}
+puts $deck ".endc"
+puts $deck ".end"
+close $deck

@@ -1,0 +1,79 @@
+#!/usr/bin/env tclsh
+# Figures of the 64-state .ac run, and its state table
+
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require vmmeas 1.0
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+set ops [vmmeas::plots_named [vmmeas::read_raw [file join $folder ac_op.raw]] "Operating Point"]
+set responses [vmmeas::plots_named [vmmeas::read_raw [file join $folder ac_ac.raw]] "AC Analysis"]
+foreach {what plots} [list "operating points" $ops ".ac plots" $responses] {
+    if {[llength $plots] != 64} {
+        error "the run wrote [llength $plots] $what, 64 are expected"
+    }
+}
+
+# per-state DC
+proc value {plot name} { lindex [vmmeas::vector $plot $name] 0 }
+set supply {}
+set outputs {}
+set taps {}
+set table {}
+set gmLow {}
+set gmHigh {}
+foreach plot $ops {
+    lappend supply [expr {-1e3 * [value $plot i(vdd)]}]
+    lappend outputs [value $plot v(outp)]
+    lappend taps [value $plot v(xdut.tap)]
+    set currents [lmap name [dict get $plot names] {
+        if {![string match -nocase {i(@m*xmg?.*\[id\])} $name]} continue
+        expr {1e6 * [value $plot $name]}
+    }]
+    if {[llength $currents] != 124} {
+        error "an operating point holds [llength $currents] gm device currents, 124 are expected"
+    }
+    lappend gmLow [tcl::mathfunc::min {*}$currents]
+    lappend gmHigh [tcl::mathfunc::max {*}$currents]
+}
+
+# per-state response at each frequency
+set frequencies {2.40e9 2.44e9 2.4835e9}
+foreach frequency $frequencies {
+    set phases($frequency) {}
+    set gains($frequency) {}
+    foreach plot $responses {
+        set response [vmmeas::ac_response $plot $frequency]
+        lappend phases($frequency) [dict get $response phase_deg]
+        lappend gains($frequency) [dict get $response gain_db]
+    }
+    set errors($frequency) [vmmeas::rms_errors $phases($frequency) $gains($frequency)]
+    lappend phaseRms $frequency [dict get $errors($frequency) phase_rms_deg]
+    lappend gainRms $frequency [dict get $errors($frequency) gain_rms_db]
+}
+
+# state table at 2.44 GHz
+set centre 2.44e9
+puts [format "%4s %8s %9s %8s %7s %8s %8s %7s %7s %7s" code gain_dB phase_deg perr_deg gerr_dB idd_mA outp_V tap_V gm_min gm_max]
+for {set code 0} {$code < 64} {incr code} {
+    puts [format "%4d %8.3f %9.2f %8.3f %7.3f %8.4f %8.4f %7.3f %7.2f %7.2f" $code \
+        [lindex $gains($centre) $code] [lindex $phases($centre) $code] \
+        [lindex [dict get $errors($centre) phase_errors] $code] [lindex [dict get $errors($centre) gain_errors] $code] \
+        [lindex $supply $code] [lindex $outputs $code] [lindex $taps $code] [lindex $gmLow $code] [lindex $gmHigh $code]]
+}
+
+foreach frequency $frequencies {
+    set tag [string map {. p} [format %.4f [expr {$frequency / 1e9}]]]
+    puts "rms_phase_err_deg_$tag = [format %.4f [dict get $errors($frequency) phase_rms_deg]]"
+    puts "rms_gain_err_db_$tag = [format %.4f [dict get $errors($frequency) gain_rms_db]]"
+}
+puts "rms_phase_err_deg = [format %.4f [dict get [vmmeas::worst $phaseRms] value]]"
+puts "rms_gain_err_db = [format %.4f [dict get [vmmeas::worst $gainRms] value]]"
+puts "avg_gain_db = [format %.4f [vmmeas::mean $gains($centre)]]"
+puts "idd_ma = [format %.4f [vmmeas::mean $supply]]"
+puts "idd_spread_pct = [format %.4f [vmmeas::spread_pct $supply]]"
+puts "outp_dc_min_v = [format %.4f [tcl::mathfunc::min {*}$outputs]]"
+puts "outp_dc_max_v = [format %.4f [tcl::mathfunc::max {*}$outputs]]"
+puts "outp_dc_spread_mv = [format %.3f [expr {1e3 * ([tcl::mathfunc::max {*}$outputs] - [tcl::mathfunc::min {*}$outputs])}]]"
+puts "tap_min_v = [format %.4f [tcl::mathfunc::min {*}$taps]]"
+puts "gm_current_min_ua = [format %.3f [tcl::mathfunc::min {*}$gmLow]]"
+puts "gm_current_max_ua = [format %.3f [tcl::mathfunc::max {*}$gmHigh]]"

@@ -1,0 +1,28 @@
+* Bench parts around the IP: the next stage's input copy and the reference source
+
+* Next stage's input, one side. It is AC-coupled and biased on its own, so the
+* IP's output DC span over the corners stops at the coupling capacitor.
+.subckt vm_load_side OUT VDDL VSS
+xcc OUT GATE sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
+xrb BIAS GATE VSS sky130_fd_pr__res_high_po W=0.35 L=20.9 mult=1 m=1
+vbias BIAS VSS 1.0
+cgate GATE VSS 20f
+xmf VDDL GATE SRC VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+isink SRC VSS 250u
+.ends vm_load_side
+
+.subckt vm_load OUTP OUTN VDDL VSS
+xp OUTP VDDL VSS vm_load_side
+xn OUTN VDDL VSS vm_load_side
+.ends vm_load
+
+* 50 uA into the IREF pin from a PMOS mirror on its own supply. When the IP
+* opens its IREF switch, the output device goes to triode and carries nothing.
+.subckt vm_iref_source IREF VDDB VSS
+iset GATE VSS 50u
+xmd GATE GATE VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xmo IREF GATE VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+.ends vm_iref_source

@@ -1,0 +1,18 @@
+#!/usr/bin/env tclsh
+# Wake-up time from the wake bench's transient
+
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require vmmeas 1.0
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+set plots [vmmeas::plots_named [vmmeas::read_raw [file join $folder wake.raw]] "Transient Analysis"]
+if {[llength $plots] != 1} {
+    error "wake.raw holds [llength $plots] transient plots, 1 is expected"
+}
+set plot [lindex $plots 0]
+set times [vmmeas::scale $plot]
+set output [vmmeas::difference [vmmeas::vector $plot v(outp)] [vmmeas::vector $plot v(outn)]]
+
+set result [vmmeas::wake_time $times $output 2.44e9 20e-9 300e-9 400e-9]
+puts "t_wake_ns = [format %.2f [expr {1e9 * [dict get $result t_wake]}]]"
+puts "settled_amplitude_mv = [format %.3f [expr {1e3 * [dict get $result ref_amplitude]}]]"

@@ -1,0 +1,40 @@
+# vm_ctrl: Icarus builds, decoder table, synthesis onto sky130_fd_sc_hd
+
+CTRL_DIR := build/ctrl
+CTRL_RTL := rtl/vm_clock_gate.sv rtl/vm_code_hold.sv rtl/vm_decoder.sv rtl/vm_ctrl.sv
+CTRL_PORTS := CLK RST_N EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 \
+	SI MI0 MI1 MI2 MI3 MI4 SQ MQ0 MQ1 MQ2 MQ3 MQ4 VDD VSS
+SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SC_HD_LIB := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SC_HD_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
+
+.PHONY: rtl table synth
+
+rtl: $(CTRL_DIR)/vm_ctrl.vvp
+table: $(CTRL_DIR)/decode_table.txt
+synth: $(CTRL_DIR)/vm_ctrl_synth.v $(CTRL_DIR)/vm_ctrl_cells.spice
+
+# d_cosim image, with bit-level ports
+$(CTRL_DIR)/vm_ctrl.vvp: $(CTRL_RTL) rtl/vm_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s vm_ctrl_cosim -o $@ $^
+
+# Decoder table from the RTL
+$(CTRL_DIR)/vm_ctrl_table_tb.vvp: $(CTRL_RTL) rtl/vm_ctrl_table_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s vm_ctrl_table_tb -o $@ $^
+
+$(CTRL_DIR)/decode_table.txt: $(CTRL_DIR)/vm_ctrl_table_tb.vvp
+	@rm -f $@ $@.partial
+	vvp -n $< +table=$@.partial
+	@test "$$(grep -cv '^#' $@.partial)" -eq 64 || { echo "decode table: expected 64 codes"; exit 1; }
+	mv $@.partial $@
+
+# Synthesis and the cell-level SPICE netlist
+$(CTRL_DIR)/vm_ctrl_synth.v: $(CTRL_RTL) tcl/synth_ctrl.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l $(CTRL_DIR)/synth.log -c tcl/synth_ctrl.tcl
+
+$(CTRL_DIR)/vm_ctrl_cells.spice: $(CTRL_DIR)/vm_ctrl_synth.v tcl/cells_to_spice.tcl
+	tclsh tcl/cells_to_spice.tcl -netlist $< -liberty $(SC_HD_LIB) -cells $(SC_HD_SPICE) \
+		-subckt vm_ctrl_cells -ports "$(CTRL_PORTS)" -output $@

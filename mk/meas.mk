@@ -1,0 +1,5 @@
+# Measurement package tests
+
+.PHONY: test
+test:
+	tclsh tests/all.tcl

@@ -1,0 +1,1 @@
+package ifneeded vmmeas 1.0 [list source [file join $dir vmmeas.tcl]]

@@ -1,0 +1,91 @@
+# Measurement package for the vecmod benches
+
+namespace eval ::vmmeas {
+    namespace export wrap mean rms db circular_mean difference spread_pct \
+        read_raw plots_named vector scale frequency_index ac_response \
+        sine_fit wake_time phase_errors rms_errors step_error_max worst
+    variable home [file dirname [file normalize [info script]]]
+}
+
+# Small helpers
+
+proc ::vmmeas::wrap {degrees} {
+    set wrapped [expr {fmod($degrees, 360.0)}]
+    if {$wrapped <= -180.0} {
+        set wrapped [expr {$wrapped + 360.0}]
+    } elseif {$wrapped > 180.0} {
+        set wrapped [expr {$wrapped - 360.0}]
+    }
+    return $wrapped
+}
+
+proc ::vmmeas::mean {values} {
+    if {![llength $values]} {
+        error "mean of an empty list"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+proc ::vmmeas::rms {values} {
+    if {![llength $values]} {
+        error "rms of an empty list"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
+proc ::vmmeas::db {ratio} {
+    if {!(abs($ratio) > 0.0)} {
+        error "db of a zero ratio"
+    }
+    return [expr {20.0 * log10(abs($ratio))}]
+}
+
+proc ::vmmeas::circular_mean {degrees} {
+    if {![llength $degrees]} {
+        error "circular mean of an empty list"
+    }
+    set sine 0.0
+    set cosine 0.0
+    foreach angle $degrees {
+        set radians [expr {$angle * acos(-1.0) / 180.0}]
+        set sine [expr {$sine + sin($radians)}]
+        set cosine [expr {$cosine + cos($radians)}]
+    }
+    return [wrap [expr {atan2($sine, $cosine) * 180.0 / acos(-1.0)}]]
+}
+
+proc ::vmmeas::difference {minuend subtrahend} {
+    if {[llength $minuend] != [llength $subtrahend]} {
+        error "difference of vectors of [llength $minuend] and [llength $subtrahend] points"
+    }
+    lmap a $minuend b $subtrahend {expr {$a - $b}}
+}
+
+# Largest deviation from the mean, in percent of the mean
+proc ::vmmeas::spread_pct {values} {
+    set average [mean $values]
+    if {$average == 0.0} {
+        error "spread of values whose mean is zero"
+    }
+    set largest 0.0
+    foreach value $values {
+        set largest [expr {max($largest, abs($value - $average))}]
+    }
+    return [expr {100.0 * $largest / abs($average)}]
+}
+
+apply {{home} {
+    foreach part {raw fit states} {
+        source [file join $home $part.tcl]
+    }
+}} $::vmmeas::home
+
+package provide vmmeas 1.0

@@ -1,0 +1,90 @@
+# vmmeas
+
+`vmmeas` is the Tcl package that the post-scripts of our benches use to turn ngspice raw files into figures. The benches save the few vectors they need with `write` in their `.control` sections, and a post-script reads the file, fits or divides, and prints `name = number` lines. Load it from the project root with
+
+```tcl
+lappend auto_path tcl
+package require vmmeas 1.0
+```
+
+Every procedure either returns a complete result or raises an error. A truncated or garbled raw file, a window that is too short, a frequency that is not in the plot or an output that never settles all end the script with an error, never with a partial or default number.
+
+## Raw files
+
+`read_raw` takes binary and ASCII raw files as ngspice 45 writes them, with one plot per `write` (several when `appendwrite` is set, for example one .ac plot per `alter`). Each plot is a dict:
+
+| Key | Content |
+|---|---|
+| title, date | header lines as written |
+| commands, options | lists of the `Command:` and `Option:` lines |
+| plotname | for example `Transient Analysis`, `AC Analysis`, `Operating Point` |
+| flags, complex | the flag text, and 1 for a complex plot |
+| nvars, npoints | counts from the header, checked against the data |
+| names, types | variable names and types, scale first (`time`, `frequency`) |
+| vectors | one list per variable. Complex values are `{re im}` pairs |
+
+Note that an operating point written with `write file.raw v(a) v(b)` has no scale of its own, so ngspice repeats `v(a)` as variable 0. A file cut exactly at a plot boundary reads as a valid file with fewer plots, so a post-script should check that it got the number of plots it expects.
+
+## Procedures
+
+All procedures are in the namespace `::vmmeas`. Angles are in degrees and wrapped to (-180, 180].
+
+| Procedure | Returns |
+|---|---|
+| `read_raw path` | list of plot dicts |
+| `plots_named plots plotname` | the plots whose plot name matches, ignoring case |
+| `vector plot name` | the values of one vector, name matched ignoring case (`V(OUTP)` finds `v(outp)`) |
+| `scale plot` | the scale as real numbers |
+| `frequency_index plot frequency ?tolerance?` | index of the point within `tolerance` (relative, 1e-6) of `frequency` |
+| `ac_response plot frequency ?-outp v(outp)? ?-outn v(outn)? ?-inp v(inp)? ?-inn v(inn)? ?-tolerance 1e-6?` | dict `gain_db`, `phase_deg`, `frequency`, `index` of (outp - outn) / (inp - inn) |
+| `sine_fit times values frequency start end` | dict `amplitude`, `phase_deg`, `offset`, `residual_rms`, `points`, `periods` |
+| `wake_time times values frequency enable ref_start ref_end ?-periods 4? ?-step 1? ?-phase_tolerance 3.0? ?-gain_tolerance 0.5?` | dict `t_wake`, `t_settled`, `ref_amplitude`, `ref_phase_deg`, `windows`, `last_miss` |
+| `phase_errors phases ?step? ?codes?` | dict `offset_deg`, `errors` |
+| `rms_errors phases gains ?step?` | dict `phase_rms_deg`, `gain_rms_db`, `offset_deg`, `gain_mean_db`, `phase_errors`, `gain_errors` |
+| `step_error_max codes phases ?step?` | dict `max_deg`, `code`, `offset_deg`, `errors` |
+| `worst pairs ?largest\|smallest?` | dict `value`, `label` of the worst of `label value` pairs |
+| `wrap degrees`, `mean values`, `rms values`, `db ratio` | numbers (`db` is 20 log10 of the magnitude) |
+| `circular_mean degrees`, `difference a b`, `spread_pct values` | number, list, largest deviation from the mean in percent of the mean |
+
+## Sine fit
+
+`sine_fit` is a least-squares fit of x(t) = A cos(2 pi f t + phi) + c at a known frequency, so the phase is taken at t = 0 and a lagging signal has a negative phase. ngspice's time points are uneven and crowd around edges, so each sample is weighted by its share of the window (trapezoid rule). The record is interpolated onto both window edges, so a window of whole periods keeps harmonics out of the fundamental. A pure sine fits exactly on any grid. The window must hold at least 3 periods, at least 6 points a period on average, and no time step over a third of a period.
+
+## Phase and gain errors
+
+Code k ideally lags code 0 by k x `step` (5.625 degrees by default), so the error of code k is wrap(phase_k + k x step - offset). The common offset is the circular mean of the residuals, refined by the mean of the residuals wrapped around it, and the result does not depend on where the wrap falls. The gain error is gain_k - mean(gain). Both are RMS over the states given. `step_error_max` takes the same errors over a subset of codes (for example 0, 9, 18 up to 63 from transient fits) and returns the largest magnitude.
+
+The decoder's own constellation, c(r) = round(31.3 cos(r x 5.625 degrees)), gives 0.284 degrees and 0.065 dB RMS with this procedure. With I and Q swapped the sequence runs the wrong way and the RMS phase error is about 104 degrees.
+
+## Wake-up time
+
+`wake_time` fits the reference amplitude and phase over [ref_start, ref_end], then slides windows of `-periods` periods in steps of `-step` periods from the enable time up to ref_start. The output is settled at the end of the earliest window that, with every later window, is within the tolerances of the reference, and t_wake is that time minus the enable time. Because a window reads roughly the state at its centre, t_wake comes out about half a window after the instant the envelope enters the tolerance. If the last window before the reference is still outside, the procedure raises an error.
+
+## Example
+
+A post-script for the `ac` bench reads one .ac plot per state, each holding the three frequencies, and takes the worst frequency:
+
+```tcl
+set plots [vmmeas::plots_named [vmmeas::read_raw ac.raw] "AC Analysis"]
+if {[llength $plots] != 64} {
+    error "ac.raw holds [llength $plots] .ac plots, 64 are expected"
+}
+foreach frequency {2.40e9 2.44e9 2.4835e9} {
+    set phases {}
+    set gains {}
+    foreach plot $plots {
+        set response [vmmeas::ac_response $plot $frequency]
+        lappend phases [dict get $response phase_deg]
+        lappend gains [dict get $response gain_db]
+    }
+    set errors [vmmeas::rms_errors $phases $gains]
+    lappend phaseRms $frequency [dict get $errors phase_rms_deg]
+    lappend gainRms $frequency [dict get $errors gain_rms_db]
+}
+puts "rms_phase_err_deg = [dict get [vmmeas::worst $phaseRms] value]"
+puts "rms_gain_err_db = [dict get [vmmeas::worst $gainRms] value]"
+```
+
+## Tests
+
+`make test` runs `tclsh tests/all.tcl`, which runs every `tests/*.test` file and exits non-zero when a test fails, a file stops with an error, or a file reports no tests. The raw-file tests run ngspice on `tests/cases/meas_raw.cir` and make their truncated and garbled copies in a temporary folder.
