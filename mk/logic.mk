@@ -1,4 +1,4 @@
-# vm_ctrl: Icarus builds, decoder table, synthesis onto sky130_fd_sc_hd
+# Logic builds for vm_ctrl
 
 CTRL_DIR := build/ctrl
 CTRL_RTL := rtl/vm_clock_gate.sv rtl/vm_code_hold.sv rtl/vm_decoder.sv rtl/vm_ctrl.sv
@@ -8,7 +8,7 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SC_HD_LIB := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SC_HD_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 
-.PHONY: rtl table synth
+.PHONY: rtl table synth synth-check
 
 rtl: $(CTRL_DIR)/vm_ctrl.vvp
 table: $(CTRL_DIR)/decode_table.txt
@@ -38,3 +38,12 @@ $(CTRL_DIR)/vm_ctrl_synth.v: $(CTRL_RTL) tcl/synth_ctrl.tcl
 $(CTRL_DIR)/vm_ctrl_cells.spice: $(CTRL_DIR)/vm_ctrl_synth.v tcl/cells_to_spice.tcl
 	tclsh tcl/cells_to_spice.tcl -netlist $< -liberty $(SC_HD_LIB) -cells $(SC_HD_SPICE) \
 		-subckt vm_ctrl_cells -ports "$(CTRL_PORTS)" -output $@
+
+# Gate-level table from the kit's Verilog models, compared with the RTL table
+synth-check: $(CTRL_DIR)/decode_table.txt $(CTRL_DIR)/vm_ctrl_synth.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -s vm_ctrl_table_tb -o $(CTRL_DIR)/vm_ctrl_gates_tb.vvp \
+		$(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v \
+		$(CTRL_DIR)/vm_ctrl_synth.v rtl/vm_ctrl_table_tb.sv
+	@rm -f $(CTRL_DIR)/decode_table_gates.txt
+	vvp -n $(CTRL_DIR)/vm_ctrl_gates_tb.vvp +table=$(CTRL_DIR)/decode_table_gates.txt
+	cmp $(CTRL_DIR)/decode_table_gates.txt $(CTRL_DIR)/decode_table.txt

@@ -9,8 +9,6 @@ module vm_clock_gate (
 
     logic enable_latched;
 
-    // The latch is open only while CLK is low, so EN can move at any time
-    // in the low phase without a glitch on GCLK.
     always_latch
         if (!CLK)
             enable_latched <= EN;

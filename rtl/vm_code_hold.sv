@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 
-// Decoder input hold
-//
-// One AND gate per code bit, kept as its own level through synthesis, so
-// that a live CODE bus stops at these gates and toggles nothing in the
-// decoder while EN is low.
+// Decoder input hold for power-down
+
+// Synthesis keeps this level apart from the decoder. Merged into it, the
+// gates could move behind the first decoder stages, and a live CODE bus
+// would toggle those in power-down.
 (* keep_hierarchy *)
 module vm_code_hold (
     input  logic       EN,

@@ -31,7 +31,7 @@ module vm_ctrl_table_tb;
 
         for (int code = 0; code < 64; code++) begin
             @(negedge CLK) CODE = code;
-            @(posedge CLK) #1;
+            @(posedge CLK) #5;
             // Icarus returns 1 from $isunknown on a concatenation even when
             // every bit is known, so the test reduces the bits with XOR.
             if ((^{SI, MI, SQ, MQ}) === 1'bx)

@@ -1,8 +1,4 @@
-#!/usr/bin/env tclsh
 # Gate-level Verilog from Yosys to a SPICE subcircuit of kit cells
-#
-# tclsh tcl/cells_to_spice.tcl -netlist FILE.v -liberty FILE.lib -cells FILE.spice
-#     -subckt NAME -ports {PORT ...} -output FILE.spice
 
 proc fail {message} {
     puts stderr "cells_to_spice: $message"

@@ -36,8 +36,8 @@ yosys opt_clean -purge
 # The hold gates are mapped on their own, and flattened only afterwards
 yosys setattr -mod -unset keep_hierarchy
 yosys flatten
-yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys setundef -zero
+yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys opt_clean -purge
 yosys insbuf -buf sky130_fd_sc_hd__buf_1 A X
 yosys check -assert

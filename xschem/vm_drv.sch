@@ -12,15 +12,15 @@ C {opin.sym} -300 -280 0 0 {name=p5 lab=DUM}
 C {iopin.sym} -300 -250 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=VSS}
 T {POS = M and not S, NEG = M and S, DUM = not M. Every output rises hard and falls softly, so a cell's new switch is on before its old one lets go.} -300 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -100 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 -100 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -180 -130 0 1 {name=l1 lab=SB}
 C {lab_pin.sym} -220 -100 0 0 {name=l2 lab=S}
 C {lab_pin.sym} -180 -70 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} -180 -100 0 1 {name=l4 lab=VDD}
-T {minimum logic sizes inside} -130 -120 0 0 0.2 0.2 {}
+T {hvt for every PMOS: a 3 um pfet_01v8 at L=0.15 leaks 115 nA at ff and 85 C} -130 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -29,18 +29,18 @@ C {lab_pin.sym} -180 70 0 1 {name=l5 lab=SB}
 C {lab_pin.sym} -220 100 0 0 {name=l6 lab=S}
 C {lab_pin.sym} -180 130 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -180 100 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=MPA1 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -100 0 0 {name=MPA1 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 1 {name=l9 lab=POSB}
 C {lab_pin.sym} 80 -100 0 0 {name=l10 lab=M}
 C {lab_pin.sym} 120 -70 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 120 -100 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MPA2 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -100 0 0 {name=MPA2 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l13 lab=POSB}
 C {lab_pin.sym} 280 -100 0 0 {name=l14 lab=SB}
 C {lab_pin.sym} 320 -70 0 1 {name=l15 lab=VDD}
@@ -62,18 +62,18 @@ C {lab_pin.sym} 120 270 0 1 {name=l21 lab=XA}
 C {lab_pin.sym} 80 300 0 0 {name=l22 lab=SB}
 C {lab_pin.sym} 120 330 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 120 300 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MPB1 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -100 0 0 {name=MPB1 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l25 lab=NEGB}
 C {lab_pin.sym} 580 -100 0 0 {name=l26 lab=M}
 C {lab_pin.sym} 620 -70 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 620 -100 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MPB2 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -100 0 0 {name=MPB2 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l29 lab=NEGB}
 C {lab_pin.sym} 780 -100 0 0 {name=l30 lab=S}
 C {lab_pin.sym} 820 -70 0 1 {name=l31 lab=VDD}
@@ -94,10 +94,10 @@ C {lab_pin.sym} 620 270 0 1 {name=l37 lab=XB}
 C {lab_pin.sym} 580 300 0 0 {name=l38 lab=S}
 C {lab_pin.sym} 620 330 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 620 300 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=MPP L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -100 0 0 {name=MPP L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 1 {name=l41 lab=POS}
 C {lab_pin.sym} 1080 -100 0 0 {name=l42 lab=POSB}
 C {lab_pin.sym} 1120 -70 0 1 {name=l43 lab=VDD}
@@ -112,10 +112,10 @@ C {lab_pin.sym} 1080 100 0 0 {name=l46 lab=POSB}
 C {lab_pin.sym} 1120 130 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1120 100 0 1 {name=l48 lab=VSS}
 T {weak pull-down, about a tenth of the pull-up, so the line falls last} 1170 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=MPN L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -100 0 0 {name=MPN L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1420 -130 0 1 {name=l49 lab=NEG}
 C {lab_pin.sym} 1380 -100 0 0 {name=l50 lab=NEGB}
 C {lab_pin.sym} 1420 -70 0 1 {name=l51 lab=VDD}
@@ -128,10 +128,10 @@ C {lab_pin.sym} 1420 70 0 1 {name=l53 lab=NEG}
 C {lab_pin.sym} 1380 100 0 0 {name=l54 lab=NEGB}
 C {lab_pin.sym} 1420 130 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1420 100 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MPD L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 -100 0 0 {name=MPD L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1720 -130 0 1 {name=l57 lab=DUM}
 C {lab_pin.sym} 1680 -100 0 0 {name=l58 lab=M}
 C {lab_pin.sym} 1720 -70 0 1 {name=l59 lab=VDD}
