@@ -42,6 +42,7 @@ puts $deck "* vecmod 64 states, .op and .ac (written by benches/ac_gen.tcl from 
 puts $deck {
 .include $ROOT/spice/vecmod.spice
 .include $ROOT/benches/bench_parts.spice
+.options klu
 
 * supplies: the IP's own, and the load's and reference's
 vdd vdd 0 {vdd}

@@ -63,7 +63,7 @@ xdut inp inn outp outn en iref si mi0 mi1 mi2 mi3 mi4 sq mq0 mq1 mq2 mq3 mq4 vdd
 xload outp outn vddl 0 vm_load
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(si) v(mi4) v(sq) v(mq4)
+save v(outp) v(outn) v(inp) v(inn) v(si) v(mi0) v(mi1) v(mi2) v(mi3) v(mi4) v(sq) v(mq0) v(mq1) v(mq2) v(mq3) v(mq4)
 tran 20p 330n 0 20p
 write func.raw
 .endc

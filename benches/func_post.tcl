@@ -14,6 +14,42 @@ set times [vmmeas::scale $plot]
 set output [vmmeas::difference [vmmeas::vector $plot v(outp)] [vmmeas::vector $plot v(outn)]]
 set input [vmmeas::difference [vmmeas::vector $plot v(inp)] [vmmeas::vector $plot v(inn)]]
 
+# decoder's table, to check what the register drove in each window
+set root [file dirname [file dirname [file normalize [info script]]]]
+set tableFile [open [file join $root build ctrl decode_table.txt]]
+foreach line [split [read $tableFile] \n] {
+    if {[regexp {^\s*(\d+)\s+(\d+)\s+(\d+)\s+(\d+)\s+(\d+)\s*$} $line -> code si mi sq mq]} {
+        set table($code) [list $si $mi $sq $mq]
+    }
+}
+close $tableFile
+if {[array size table] != 64} {
+    error "the decoder's table holds [array size table] codes, 64 are expected"
+}
+set threshold [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) / 2.0 : 0.9}]
+
+# steering word at a time, read from the drivers' inputs
+proc level {plot index name threshold} {
+    expr {[lindex [vmmeas::vector $plot $name] $index] > $threshold}
+}
+
+proc steering {plot times time threshold} {
+    set index 0
+    foreach sample $times {
+        if {$sample >= $time} break
+        incr index
+    }
+    set word {}
+    foreach axis {i q} {
+        set magnitude 0
+        for {set k 0} {$k < 5} {incr k} {
+            incr magnitude [expr {[level $plot $index v(m$axis$k) $threshold] << $k}]
+        }
+        lappend word [level $plot $index v(s$axis) $threshold] $magnitude
+    }
+    return $word
+}
+
 # code 9 k is registered at 50 + 40 (k - 1) ns; each fit skips 12 ns of settling
 set frequency 2.44e9
 set codes {}
@@ -21,6 +57,10 @@ set phases {}
 for {set k 0} {$k < 8} {incr k} {
     set start [expr {$k == 0 ? 25e-9 : (50 + 40 * ($k - 1) + 12) * 1e-9}]
     set end [expr {$k == 0 ? 48e-9 : $start + 26e-9}]
+    set driven [steering $plot $times [expr {($start + $end) / 2}] $threshold]
+    if {$driven ne $table([expr {9 * $k}])} {
+        error "code [expr {9 * $k}]: the drivers' inputs read SI MI SQ MQ = $driven, the decoder's table gives $table([expr {9 * $k}])"
+    }
     set out [vmmeas::sine_fit $times $output $frequency $start $end]
     set in [vmmeas::sine_fit $times $input $frequency $start $end]
     set phase [vmmeas::wrap [expr {[dict get $out phase_deg] - [dict get $in phase_deg]}]]

@@ -3,6 +3,7 @@
 .include $ROOT/spice/vecmod.spice
 .include $ROOT/build/ctrl/vm_ctrl_cells.spice
 .include $ROOT/benches/bench_parts.spice
+.options klu
 
 * supplies: the IP's own, and the load's and reference's
 vdd vdd 0 {vdd}
@@ -47,7 +48,7 @@ xload outp outn vddl 0 vm_load
 
 .control
 save i(vdd) v(clk) v(code0) v(si) v(mi4)
-tran 100p 1.1u
+tran 1n 1.1u
 meas tran idd_pd avg i(vdd) from=100n to=1.1u
 let ipd_ua = -1e6 * idd_pd
 print ipd_ua

@@ -2,7 +2,10 @@ vm_ctrl co-simulation through d_cosim
 
 .param supply=1.8
 
-* Logic: d_cosim image with bridges
+* Co-simulated logic and its bridges
+* Sign-off runs replace $ROOT by the project root. Note that ngspice
+* lower-cases the whole path. The d_cosim delay stands in for the
+* flip-flops' clock-to-Q.
 .model vm_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/vm_ctrl.vvp"] delay=300p
 .model logic_in adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=20p fall_delay=20p
 .model logic_out dac_bridge out_low=0 out_high={supply} out_undef={supply/2} t_rise=100p t_fall=100p

@@ -2,6 +2,7 @@ vm_ctrl supply current from its kit cells, power-down at ff
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* Found from this deck's own folder
 .include ../../build/ctrl/vm_ctrl_cells.spice
 .temp 85
 

@@ -21,3 +21,7 @@ Scratch runs of the front end read 0.8 dB low against `signoff sim`. ngspice mod
 ## Filter loss is larger than the plan's split
 
 The plan gave the coupling and filter -6.0 dB. With 31 gm gates and 50 fF of wiring (about 143 fF) on each output against a second-stage capacitor of 152 fF, the front end loses 7.8 dB there at tt. We moved the stages from 300 to 350 ohm, which gained about 0.3 dB with no change in image ratio. The buffer gives +5.2 dB instead of +3.8 dB, and the whole chain still averages -1.1 dB at tt in the `ac` run.
+
+## Make-before-break failed at ss on lightly loaded lines
+
+The first `step` run at ss (`signoff run`, row `switch_source`) found the switch sources of bits I1 and Q2 falling to 0.40 V, 180 ps after the code step 10 to 11. At ss a switch's source sits only about 0.98 V below its gate (0.73 V when settled), so it follows whichever of the cell's gates is higher, and any dip of that gate shows up one for one. The drivers' DUM output took its pull-down straight from M, one gate delay ahead of POS, and a line of two or four cells falls fast even through a weak pull-down. A first fix, with every pull-down gate two inverters behind its pull-up gate, only raised the dip to 0.52 V: bit I3's DUM line still started to fall 50 ps after POS started to rise. Each pull-down gate now comes through two inverters with L = 1 um on their slow side, so it rises about 0.7 ns late at ss and falls at once. The rising line is then at full level before the falling one moves, and the lowest switch source over both steps is the settled level: 0.66 V at ss, 0.75 V at tt and 0.87 V at ff (`signoff sim signoff/vecmod.toml step`).

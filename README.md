@@ -1,0 +1,79 @@
+# holdcurrent_vecmod
+
+holdcurrent_vecmod is a 6-bit vector-modulator phase shifter for 2.40 to 2.4835 GHz in SKY130, made for the receive channels of a duty-cycled radar chip. A common-source buffer drives a two-stage RC polyphase filter, whose I and Q outputs drive two arrays of 31 binary-weighted cascode unit cells. No cell ever turns off: each one is steered to the summing load with either polarity, or to a dummy load at the centre tap of the load. The supply current, the filter's load and every bias line therefore stay the same in all 64 states, so a beam step or a wake-up from power-down does not disturb the bias. A source follower drives the next stage.
+
+```
+ INP o--||--[vm_inbuf]--||--[vm_ppf]--IP,IN--[31 x vm_cell]--+--SUMP--[vm_sum]--o OUTP
+ INN o--||--  CS pair,   RG  2-stage RC  QP,QN--[31 x vm_cell]--+--SUMN-- RL, RD, --o OUTN
+              R loads    to VG                       |     |        TAP,
+                                                     |   POS/NEG/DUM   followers
+ EN   o--[vm_bias]-- NB, VIN, VG, VCAS, FC     [10 x vm_drv]
+ IREF o--  mirrors, fast charge                      |
+ CLK, RST_N, CODE<5:0> o------[vm_ctrl]--- SI, MI<4:0>, SQ, MQ<4:0>
+```
+
+## Results
+
+Every figure below comes from the schematic: the leaf cells' xschem netlists with junction areas and estimated wire loads, no layout. They are from `signoff run signoff/vecmod.toml`, the whole CI run of 2026-12-20, with eight fixed-seed mismatch samples at each corner for the `ac` rows. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high passives) and ff (1.89 V, 85 C, low passives).
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| RMS phase error, worst of 2.40/2.44/2.4835 GHz (deg) | at most 4.0 | 0.67 to 0.93 | 0.41 to 1.12 | 0.42 to 0.91 |
+| RMS gain error, worst frequency (dB) | at most 1.0 | 0.10 to 0.14 | 0.07 to 0.17 | 0.07 to 0.14 |
+| Average gain at 2.44 GHz (dB) | at least -10 | -1.85 to 0.03 | -0.23 to 1.89 | -3.35 to -1.53 |
+| Supply current spread over 64 states (%) | at most 3 | 0.05 to 0.30 | 0.02 to 0.38 | 0.11 to 0.32 |
+| Wake-up time (ns) | at most 150 | 44.7 | 53.3 | 38.1 |
+| Power-down current (uA) | at most 2 | | | 0.41 |
+| Enabled power (mW) | at most 22 | 17.9 | | |
+| Function, largest step error of 8 registered codes (deg) | at most 5.625 | 1.02 | 0.45 | 0.32 |
+| Stretch: RMS phase error (deg) | at most 2.5 | 0.93 | 1.12 | 0.91 |
+| Stretch: input 1 dB compression (dBm) | at least -8 | -14.4 (missed) | | |
+
+Ranges are over the eight mismatch samples. The input compression point is a stretch row that the design does not aim at, because the overdrive it needs would cost the buffer 6 dB of gain. The rows of the real-number model, the logic's own bench and its OpenROAD flow are not built yet and stand in `signoff/pending`, which CI prints.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V for the analog blocks and the logic |
+| INP, INN | input | RF input from a 100 ohm differential source, AC-coupled on chip |
+| OUTP, OUTN | output | source-follower outputs into the next stage's AC-coupled input, about 0.59 V DC at tt |
+| EN | input | enable, low is power-down |
+| IREF | input | 50 uA into the pin, opened by the IP when EN is low |
+| CLK | input | code clock, 50 MHz, gated by EN inside the IP |
+| RST_N | input | asynchronous reset of the steering register to code 0, active low |
+| CODE<5:0> | input | phase code, the output lags by CODE x 5.625 degrees |
+
+EN is treated as synchronous to CLK. A code presented while EN is low is loaded on the first clock edge after EN rises.
+
+## Using it
+
+The project needs the sign-off command `signoff`, which is installed on the build machine with ngspice 45, xschem, Icarus Verilog, Yosys and the sky130A PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Anything else (SIGNOFF OPEN while rows stand in `signoff/pending`) is not.
+
+On a fresh machine, these two commands do all the set-up (the Debian packages that the build uses, a folder for xschem under HOME) and then their job:
+
+| Command | Job |
+|---|---|
+| `.ci/run ac` | the main job: the 64-state .ac run at tt, which prints the state table (gain, phase, errors, supply current, output DC, gm currents) and the figures |
+| `.ci/run` | the tests: it calls `make check`, which builds everything from source, runs the tcltest tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
+
+Once set up, `make ac` and `make check` do the same. `make all` builds the xschem netlists, the Icarus image of the logic, the decoder's table, the synthesised cell netlist and the generated `ac` deck under `build/`. A single bench at one corner runs with `signoff sim signoff/vecmod.toml BENCH --corner tt --samples 0`.
+
+## Contents
+
+| Folder | Content |
+|---|---|
+| `xschem/` | leaf cells: `vm_inbuf`, `vm_ppf`, `vm_cell`, `vm_drv`, `vm_sum`, `vm_bias` |
+| `spice/` | the levels above: `vm_array` (62 cells and 10 drivers) and `vecmod` (the five blocks and the wire loads) |
+| `rtl/` | `vm_ctrl`: clock gate, decoder input hold, decoder and steering register |
+| `benches/` | ngspice decks, the Tcl generator of the `ac` deck, post-scripts, and the bench's source and load parts |
+| `tcl/` | the measurement package `vmmeas`, synthesis and netlist conversion scripts |
+| `tests/` | tcltest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
+| `doc/` | design review table and design notes |
+
+The benches are `ac` (64 states by `alter`, .op and .ac), `func` (eight codes registered on CLK with the logic co-simulated in Icarus through d_cosim), `wake` (EN rising at 20 ns, 400 ns), `pd` (1 us of power-down with the logic as the kit's cells of its synthesised netlist), `p1db`, `step` (code steps 10 to 11 and 15 to 16) and `frontend` (bias, buffer and filter into the array's gate load). Signals and clocks enter through a real source impedance with real edges, and the output drives a copy of the next stage's input on its own supply.
+
+## References
+
+J. S. Lee, W. J. Chang, K. H. Jang and T. H. Jang, "A 6-bit Digitally Controlled Vector-Sum Phase Shifter with Current Steering Architecture", for the two-stage polyphase filter and the binary-weighted cascode steering array.
