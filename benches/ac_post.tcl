@@ -4,14 +4,8 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require vmmeas 1.0
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set ops [vmmeas::plots_named [vmmeas::read_raw [file join $folder ac_op.raw]] "Operating Point"]
-set responses [vmmeas::plots_named [vmmeas::read_raw [file join $folder ac_ac.raw]] "AC Analysis"]
-foreach {what plots} [list "operating points" $ops ".ac plots" $responses] {
-    if {[llength $plots] != 64} {
-        error "the run wrote [llength $plots] $what, 64 are expected"
-    }
-}
+set ops [vmmeas::bench_plots ac_op.raw "Operating Point" 64]
+set responses [vmmeas::bench_plots ac_ac.raw "AC Analysis" 64]
 
 # per-state DC
 proc value {plot name} { lindex [vmmeas::vector $plot $name] 0 }

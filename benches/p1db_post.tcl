@@ -4,12 +4,7 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require vmmeas 1.0
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set plots [vmmeas::plots_named [vmmeas::read_raw [file join $folder p1db.raw]] "Transient Analysis"]
-if {[llength $plots] != 1} {
-    error "p1db.raw holds [llength $plots] transient plots, 1 is expected"
-}
-set plot [lindex $plots 0]
+set plot [lindex [vmmeas::bench_plots p1db.raw "Transient Analysis" 1] 0]
 
 set frequency 2.44e9
 set window [expr {8.0 / $frequency}]

@@ -4,12 +4,7 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require vmmeas 1.0
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set plots [vmmeas::plots_named [vmmeas::read_raw [file join $folder step.raw]] "Transient Analysis"]
-if {[llength $plots] != 1} {
-    error "step.raw holds [llength $plots] transient plots, 1 is expected"
-}
-set plot [lindex $plots 0]
+set plot [lindex [vmmeas::bench_plots step.raw "Transient Analysis" 1] 0]
 set times [vmmeas::scale $plot]
 set sources [lsearch -all -inline -regexp -nocase [dict get $plot names] {^v\(xdut\.xarr\.xc[iq]\d_\d+\.c[pn]\)$}]
 if {[llength $sources] != 124} {

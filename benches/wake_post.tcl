@@ -4,12 +4,7 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require vmmeas 1.0
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set plots [vmmeas::plots_named [vmmeas::read_raw [file join $folder wake.raw]] "Transient Analysis"]
-if {[llength $plots] != 1} {
-    error "wake.raw holds [llength $plots] transient plots, 1 is expected"
-}
-set plot [lindex $plots 0]
+set plot [lindex [vmmeas::bench_plots wake.raw "Transient Analysis" 1] 0]
 set times [vmmeas::scale $plot]
 set output [vmmeas::difference [vmmeas::vector $plot v(outp)] [vmmeas::vector $plot v(outn)]]
 

@@ -333,5 +333,27 @@ test raw-4.20 {a missing file fails} -body {
     vmmeas::read_raw [file join $scratch missing.raw]
 } -returnCodes error -match glob -result {couldn't open "*missing.raw": no such file or directory}
 
+# bench_plots reads from the run folder and checks the count
+test raw-5.1 {bench_plots takes the run folder from SIGNOFF_DIR} -setup {
+    set saved [array get env SIGNOFF_DIR]
+    set env(SIGNOFF_DIR) $scratch
+} -body {
+    set plots [vmmeas::bench_plots [file tail [raw bin]] "Transient Analysis" 1]
+    list [llength $plots] [dict get [lindex $plots 0] plotname]
+} -cleanup {
+    unset -nocomplain env(SIGNOFF_DIR)
+    array set env $saved
+} -result {1 {Transient Analysis}}
+
+test raw-5.2 {bench_plots fails on a count other than the one expected} -setup {
+    set saved [array get env SIGNOFF_DIR]
+    set env(SIGNOFF_DIR) $scratch
+} -body {
+    vmmeas::bench_plots [file tail [raw bin]] "AC Analysis" 64
+} -cleanup {
+    unset -nocomplain env(SIGNOFF_DIR)
+    array set env $saved
+} -returnCodes error -result "meas_raw_bin.raw holds 1 plots named 'AC Analysis', 64 expected"
+
 file delete -force $scratch
 cleanupTests

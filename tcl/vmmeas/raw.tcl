@@ -266,6 +266,17 @@ proc ::vmmeas::plots_named {plots plotname} {
     }
 }
 
+# The plots of one kind in a file that a bench wrote to its run folder
+# (SIGNOFF_DIR, or the current folder), which must hold exactly count of them.
+proc ::vmmeas::bench_plots {file plotname count} {
+    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
+    set plots [plots_named [read_raw [file join $folder $file]] $plotname]
+    if {[llength $plots] != $count} {
+        error "$file holds [llength $plots] plots named '$plotname', $count expected"
+    }
+    return $plots
+}
+
 proc ::vmmeas::vector {plot name} {
     set index [lsearch -exact -nocase [dict get $plot names] $name]
     if {$index < 0} {

@@ -2,7 +2,7 @@
 
 namespace eval ::vmmeas {
     namespace export wrap mean rms db circular_mean difference spread_pct \
-        read_raw plots_named vector scale frequency_index ac_response \
+        read_raw plots_named bench_plots vector scale frequency_index ac_response \
         sine_fit wake_time phase_errors rms_errors step_error_max worst
     variable home [file dirname [file normalize [info script]]]
 }

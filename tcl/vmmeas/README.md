@@ -33,6 +33,7 @@ All procedures are in the namespace `::vmmeas`. Angles are in degrees and wrappe
 |---|---|
 | `read_raw path` | list of plot dicts |
 | `plots_named plots plotname` | the plots whose plot name matches, ignoring case |
+| `bench_plots file plotname count` | the plots of that name in a file of the bench's run folder (`SIGNOFF_DIR`, else the current folder), failing unless there are exactly `count` |
 | `vector plot name` | the values of one vector, name matched ignoring case (`V(OUTP)` finds `v(outp)`) |
 | `scale plot` | the scale as real numbers |
 | `frequency_index plot frequency ?tolerance?` | index of the point within `tolerance` (relative, 1e-6) of `frequency` |
@@ -65,10 +66,7 @@ The decoder's own constellation, c(r) = round(31.3 cos(r x 5.625 degrees)), give
 A post-script for the `ac` bench reads one .ac plot per state, each holding the three frequencies, and takes the worst frequency:
 
 ```tcl
-set plots [vmmeas::plots_named [vmmeas::read_raw ac.raw] "AC Analysis"]
-if {[llength $plots] != 64} {
-    error "ac.raw holds [llength $plots] .ac plots, 64 are expected"
-}
+set plots [vmmeas::bench_plots ac.raw "AC Analysis" 64]
 foreach frequency {2.40e9 2.44e9 2.4835e9} {
     set phases {}
     set gains {}
