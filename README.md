@@ -14,20 +14,30 @@ holdcurrent_vecmod is a 6-bit vector-modulator phase shifter for 2.40 to 2.4835 
 
 ## Results
 
-Every figure below comes from the schematic: the leaf cells' xschem netlists with junction areas and estimated wire loads, no layout. They are from `signoff run signoff/vecmod.toml`, the whole CI run of 2026-12-20, with eight fixed-seed mismatch samples at each corner for the `ac` rows. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high passives) and ff (1.89 V, 85 C, low passives).
+Every figure below comes from the schematic: the leaf cells' xschem netlists with junction areas and estimated wire loads, no layout. They are from `signoff run signoff/vecmod.toml` in the whole CI run (`.ci/run` on a clean clone) of 2026-12-20, with eight fixed-seed mismatch samples at each corner for the `ac` rows. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high passives) and ff (1.89 V, 85 C, low passives).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| RMS phase error, worst of 2.40/2.44/2.4835 GHz (deg) | at most 4.0 | 0.67 to 0.93 | 0.41 to 1.12 | 0.42 to 0.91 |
-| RMS gain error, worst frequency (dB) | at most 1.0 | 0.10 to 0.14 | 0.07 to 0.17 | 0.07 to 0.14 |
-| Average gain at 2.44 GHz (dB) | at least -10 | -1.85 to 0.03 | -0.23 to 1.89 | -3.35 to -1.53 |
-| Supply current spread over 64 states (%) | at most 3 | 0.05 to 0.30 | 0.02 to 0.38 | 0.11 to 0.32 |
+| RMS phase error, worst of 2.40/2.44/2.4835 GHz (deg) | at most 4.0 | 0.59 to 0.85 | 0.41 to 0.59 | 0.37 to 0.51 |
+| RMS gain error, worst frequency (dB) | at most 1.0 | 0.09 to 0.13 | 0.07 to 0.10 | 0.06 to 0.09 |
+| Average gain at 2.44 GHz (dB) | at least -10 | -1.98 to 0.01 | -0.39 to 1.86 | -3.48 to -1.55 |
+| Supply current spread over 64 states (%) | at most 3 | 0.04 to 0.26 | 0.01 to 0.30 | 0.09 to 0.30 |
 | Wake-up time (ns) | at most 150 | 44.7 | 53.3 | 38.1 |
 | Power-down current (uA) | at most 2 | | | 0.41 |
 | Enabled power (mW) | at most 22 | 17.9 | | |
 | Function, largest step error of 8 registered codes (deg) | at most 5.625 | 1.02 | 0.45 | 0.32 |
-| Stretch: RMS phase error (deg) | at most 2.5 | 0.93 | 1.12 | 0.91 |
+| Stretch: RMS phase error (deg) | at most 2.5 | 0.85 | 0.59 | 0.51 |
 | Stretch: input 1 dB compression (dBm) | at least -8 | -14.4 (missed) | | |
+
+The project's own rows keep cases of the design review as gates. In the same run they read as follows.
+
+| Own row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Output DC across the 64 states (mV) | at most 10 | 1.2 | 0.6 | 2.0 |
+| Lowest switch source over code steps 10 to 11 and 15 to 16 (V) | at least 0.55 | 0.75 | 0.66 | 0.87 |
+| Largest step on VCAS over those steps (mV) | at most 5 | 0.34 | 0.24 | 0.41 |
+| Largest step on VG over those steps (mV) | at most 5 | 0.08 | 0.09 | 0.07 |
+| Polyphase filter image ratio (%) | at most 2 | 1.28 | 0.53 | 0.34 |
 
 Ranges are over the eight mismatch samples. The input compression point is a stretch row that the design does not aim at, because the overdrive it needs would cost the buffer 6 dB of gain. The rows of the real-number model, the logic's own bench and its OpenROAD flow are not built yet and stand in `signoff/pending`, which CI prints.
 
