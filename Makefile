@@ -22,7 +22,7 @@ build/xschem/%.spice: xschem/%.sch
 # benches written from the decoder's table
 benches: build/benches/ac.sp
 
-build/benches/ac.sp: benches/ac_gen.tcl build/ctrl/decode_table.txt
+build/benches/ac.sp: benches/ac_gen.tcl benches/decode_table.tcl build/ctrl/decode_table.txt
 	@mkdir -p $(@D)
 	tclsh benches/ac_gen.tcl build/ctrl/decode_table.txt $@
 

@@ -8,24 +8,8 @@ if {$deck_path eq ""} {
     exit 2
 }
 
-# decoder table
-set states {}
-set file [open $table_path]
-foreach line [split [read $file] \n] {
-    if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
-    if {[llength $line] != 5 || ![string is integer -strict [lindex $line 0]]} {
-        error "$table_path: can't read '$line'"
-    }
-    lassign $line code si mi sq mq
-    lappend states [list $code $si $mi $sq $mq]
-}
-close $file
-if {[llength $states] != 64} {
-    error "$table_path: [llength $states] states, not 64"
-}
-foreach state $states index [lsort -integer [lmap state $states {lindex $state 0}]] {
-    if {[lindex $state 0] != $index} { error "$table_path: codes are not 0 to 63 in order" }
-}
+source [file join [file dirname [file normalize [info script]]] decode_table.tcl]
+set states [read_decode_table $table_path]
 
 # steering sources, one a bit, through the register's output resistance
 set bits {SI MI0 MI1 MI2 MI3 MI4 SQ MQ0 MQ1 MQ2 MQ3 MQ4}

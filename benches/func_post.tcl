@@ -10,16 +10,10 @@ set output [vmmeas::difference [vmmeas::vector $plot v(outp)] [vmmeas::vector $p
 set input [vmmeas::difference [vmmeas::vector $plot v(inp)] [vmmeas::vector $plot v(inn)]]
 
 # decoder's table, to check what the register drove in each window
-set root [file dirname [file dirname [file normalize [info script]]]]
-set tableFile [open [file join $root build ctrl decode_table.txt]]
-foreach line [split [read $tableFile] \n] {
-    if {[regexp {^\s*(\d+)\s+(\d+)\s+(\d+)\s+(\d+)\s+(\d+)\s*$} $line -> code si mi sq mq]} {
-        set table($code) [list $si $mi $sq $mq]
-    }
-}
-close $tableFile
-if {[array size table] != 64} {
-    error "the decoder's table holds [array size table] codes, 64 are expected"
+set here [file dirname [file normalize [info script]]]
+source [file join $here decode_table.tcl]
+foreach state [read_decode_table [file join [file dirname $here] build ctrl decode_table.txt]] {
+    set table([lindex $state 0]) [lrange $state 1 end]
 }
 set threshold [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) / 2.0 : 0.9}]
 
