@@ -49,7 +49,7 @@ First review
      - A 600 ns wake-up transient takes about 10 minutes a corner.
      - low
      - ``wake`` runs to 400 ns, with EN at 20 ns and its settled reference over 300 to 400 ns. Transients use KLU and a 20 ps step limit.
-     - The run times of the whole CI run, in ``build/signoff/vecmod``. In the CI run of 2026-12-20, with eight runs at once, ``wake`` took 335 to 348 s a corner and ``func`` 300 to 350 s, close to the 6 minutes allowed. Alone on a core, ``wake`` takes 4.3 minutes and ``func`` 3.3 minutes at tt.
+     - The run times of the whole CI run, in ``build/signoff/vecmod``. In the last CI run of 2026-12-20, with eight runs at once, ``wake`` took 281 to 301 s a corner and ``func`` 291 to 327 s, under the 6 minutes allowed but not by much, and the whole CI run 18.5 minutes. Alone on a core, ``wake`` takes 4.3 minutes and ``func`` 3.3 minutes at tt.
    * - DR-8
      - -8 dBm input compression needs about 0.33 V of buffer overdrive, which costs 6 dB of gain.
      - low
