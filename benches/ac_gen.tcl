@@ -53,34 +53,28 @@ xdut inp inn outp outn en iref [string tolower $bits] vdd 0 vecmod
 xload outp outn vddl 0 vm_load
 "
 
-# gm devices probed in every state
-set probes {}
-foreach axis {I Q} {
-    for {set k 0} {$k < 5} {incr k} {
-        for {set j 0} {$j < (1 << $k)} {incr j} {
-            foreach device {xmgp xmgn} {
-                lappend probes "@m.xdut.xarr.xc$axis${k}_$j.$device.msky130_fd_pr__nfet_01v8\[id\]"
-            }
-        }
-    }
-}
-
+# One .ac a state. keepopinfo keeps the operating point that the .ac solves
+# first, because an explicit op would solve every state twice. The 168 points
+# are the shortest linear grid through all three channel frequencies, and cost
+# less than a tenth of a state's run.
+puts $deck ".options keepopinfo"
 puts $deck ".control"
 puts $deck "set appendwrite"
 puts $deck "let vhigh = @vdd\[dc\]"
-puts $deck "save v(outp) v(outn) v(inp) v(inn) i(vdd) v(xdut.sump) v(xdut.sumn) v(xdut.tap) v(xdut.vcas) v(xdut.vg) v(xdut.ip) v(xdut.qp)"
-foreach probe $probes { puts $deck "save $probe" }
+puts $deck "save v(outp) v(outn) v(inp) v(inn) i(vdd) v(xdut.tap) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)"
+set index 0
 foreach state $states {
     lassign $state code si mi sq mq
+    incr index
     puts $deck "\n* code $code"
     foreach bit $bits level [levels $si $mi $sq $mq] {
         set node [string tolower $bit]
         puts $deck "alter v$node dc = [expr {$level ? {vhigh} : 0}]"
     }
-    puts $deck "op"
-    puts $deck "write ac_op.raw"
     puts $deck "ac lin 168 2.40G 2.4835G"
-    puts $deck "write ac_ac.raw v(outp) v(outn) v(inp) v(inn)"
+    puts $deck "write ac_ac.raw v(outp) v(outn) v(inp) v(inn) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)"
+    puts $deck "setplot op$index"
+    puts $deck "write ac_op.raw i(vdd) v(outp) v(xdut.tap)"
 }
 puts $deck ".endc"
 puts $deck ".end"

@@ -4,7 +4,7 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require vmmeas 1.0
 
-set ops [vmmeas::bench_plots ac_op.raw "Operating Point" 64]
+set ops [vmmeas::bench_plots ac_op.raw "AC Operating Point" 64]
 set responses [vmmeas::bench_plots ac_ac.raw "AC Analysis" 64]
 
 # per-state DC
@@ -12,26 +12,15 @@ proc value {plot name} { lindex [vmmeas::vector $plot $name] 0 }
 set supply {}
 set outputs {}
 set taps {}
-set table {}
-set gmLow {}
-set gmHigh {}
 foreach plot $ops {
     lappend supply [expr {-1e3 * [value $plot i(vdd)]}]
     lappend outputs [value $plot v(outp)]
     lappend taps [value $plot v(xdut.tap)]
-    set currents [lmap name [dict get $plot names] {
-        if {![string match -nocase {i(@m*xmg?.*\[id\])} $name]} continue
-        expr {1e6 * [value $plot $name]}
-    }]
-    if {[llength $currents] != 124} {
-        error "an operating point holds [llength $currents] gm device currents, 124 are expected"
-    }
-    lappend gmLow [tcl::mathfunc::min {*}$currents]
-    lappend gmHigh [tcl::mathfunc::max {*}$currents]
 }
 
-# per-state response at each frequency
+# per-state response at each frequency, and the filter's image ratio
 set frequencies {2.40e9 2.44e9 2.4835e9}
+set imageWorst 0.0
 foreach frequency $frequencies {
     set phases($frequency) {}
     set gains($frequency) {}
@@ -39,6 +28,9 @@ foreach frequency $frequencies {
         set response [vmmeas::ac_response $plot $frequency]
         lappend phases($frequency) [dict get $response phase_deg]
         lappend gains($frequency) [dict get $response gain_db]
+        set i [vmmeas::ac_response $plot $frequency -outp v(xdut.ip) -outn v(xdut.in)]
+        set q [vmmeas::ac_response $plot $frequency -outp v(xdut.qp) -outn v(xdut.qn)]
+        set imageWorst [expr {max($imageWorst, [vmmeas::image_pct $i $q])}]
     }
     set errors($frequency) [vmmeas::rms_errors $phases($frequency) $gains($frequency)]
     lappend phaseRms $frequency [dict get $errors($frequency) phase_rms_deg]
@@ -47,12 +39,12 @@ foreach frequency $frequencies {
 
 # state table at 2.44 GHz
 set centre 2.44e9
-puts [format "%4s %8s %9s %8s %7s %8s %8s %7s %7s %7s" code gain_dB phase_deg perr_deg gerr_dB idd_mA outp_V tap_V gm_min gm_max]
+puts [format "%4s %8s %9s %8s %7s %8s %8s %7s" code gain_dB phase_deg perr_deg gerr_dB idd_mA outp_V tap_V]
 for {set code 0} {$code < 64} {incr code} {
-    puts [format "%4d %8.3f %9.2f %8.3f %7.3f %8.4f %8.4f %7.3f %7.2f %7.2f" $code \
+    puts [format "%4d %8.3f %9.2f %8.3f %7.3f %8.4f %8.4f %7.3f" $code \
         [lindex $gains($centre) $code] [lindex $phases($centre) $code] \
         [lindex [dict get $errors($centre) phase_errors] $code] [lindex [dict get $errors($centre) gain_errors] $code] \
-        [lindex $supply $code] [lindex $outputs $code] [lindex $taps $code] [lindex $gmLow $code] [lindex $gmHigh $code]]
+        [lindex $supply $code] [lindex $outputs $code] [lindex $taps $code]]
 }
 
 foreach frequency $frequencies {
@@ -69,5 +61,4 @@ puts "outp_dc_min_v = [format %.4f [tcl::mathfunc::min {*}$outputs]]"
 puts "outp_dc_max_v = [format %.4f [tcl::mathfunc::max {*}$outputs]]"
 puts "outp_dc_spread_mv = [format %.3f [expr {1e3 * ([tcl::mathfunc::max {*}$outputs] - [tcl::mathfunc::min {*}$outputs])}]]"
 puts "tap_min_v = [format %.4f [tcl::mathfunc::min {*}$taps]]"
-puts "gm_current_min_ua = [format %.3f [tcl::mathfunc::min {*}$gmLow]]"
-puts "gm_current_max_ua = [format %.3f [tcl::mathfunc::max {*}$gmHigh]]"
+puts "image_pct = [format %.4f $imageWorst]"

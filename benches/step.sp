@@ -48,22 +48,9 @@ xload outp outn vddl 0 vm_load
 
 .control
 save v(xdut.vcas) v(xdut.vg) v(xdut.ip) v(xdut.qp) v(xdut.sump) v(xdut.tap) v(outp)
-save v(xdut.xarr.xcI0_0.cp) v(xdut.xarr.xcI0_0.cn) v(xdut.xarr.xcI1_0.cp) v(xdut.xarr.xcI1_0.cn) v(xdut.xarr.xcI1_1.cp) v(xdut.xarr.xcI1_1.cn) v(xdut.xarr.xcI2_0.cp) v(xdut.xarr.xcI2_0.cn)
-save v(xdut.xarr.xcI2_1.cp) v(xdut.xarr.xcI2_1.cn) v(xdut.xarr.xcI2_2.cp) v(xdut.xarr.xcI2_2.cn) v(xdut.xarr.xcI2_3.cp) v(xdut.xarr.xcI2_3.cn) v(xdut.xarr.xcI3_0.cp) v(xdut.xarr.xcI3_0.cn)
-save v(xdut.xarr.xcI3_1.cp) v(xdut.xarr.xcI3_1.cn) v(xdut.xarr.xcI3_2.cp) v(xdut.xarr.xcI3_2.cn) v(xdut.xarr.xcI3_3.cp) v(xdut.xarr.xcI3_3.cn) v(xdut.xarr.xcI3_4.cp) v(xdut.xarr.xcI3_4.cn)
-save v(xdut.xarr.xcI3_5.cp) v(xdut.xarr.xcI3_5.cn) v(xdut.xarr.xcI3_6.cp) v(xdut.xarr.xcI3_6.cn) v(xdut.xarr.xcI3_7.cp) v(xdut.xarr.xcI3_7.cn) v(xdut.xarr.xcI4_0.cp) v(xdut.xarr.xcI4_0.cn)
-save v(xdut.xarr.xcI4_1.cp) v(xdut.xarr.xcI4_1.cn) v(xdut.xarr.xcI4_2.cp) v(xdut.xarr.xcI4_2.cn) v(xdut.xarr.xcI4_3.cp) v(xdut.xarr.xcI4_3.cn) v(xdut.xarr.xcI4_4.cp) v(xdut.xarr.xcI4_4.cn)
-save v(xdut.xarr.xcI4_5.cp) v(xdut.xarr.xcI4_5.cn) v(xdut.xarr.xcI4_6.cp) v(xdut.xarr.xcI4_6.cn) v(xdut.xarr.xcI4_7.cp) v(xdut.xarr.xcI4_7.cn) v(xdut.xarr.xcI4_8.cp) v(xdut.xarr.xcI4_8.cn)
-save v(xdut.xarr.xcI4_9.cp) v(xdut.xarr.xcI4_9.cn) v(xdut.xarr.xcI4_10.cp) v(xdut.xarr.xcI4_10.cn) v(xdut.xarr.xcI4_11.cp) v(xdut.xarr.xcI4_11.cn) v(xdut.xarr.xcI4_12.cp) v(xdut.xarr.xcI4_12.cn)
-save v(xdut.xarr.xcI4_13.cp) v(xdut.xarr.xcI4_13.cn) v(xdut.xarr.xcI4_14.cp) v(xdut.xarr.xcI4_14.cn) v(xdut.xarr.xcI4_15.cp) v(xdut.xarr.xcI4_15.cn) v(xdut.xarr.xcQ0_0.cp) v(xdut.xarr.xcQ0_0.cn)
-save v(xdut.xarr.xcQ1_0.cp) v(xdut.xarr.xcQ1_0.cn) v(xdut.xarr.xcQ1_1.cp) v(xdut.xarr.xcQ1_1.cn) v(xdut.xarr.xcQ2_0.cp) v(xdut.xarr.xcQ2_0.cn) v(xdut.xarr.xcQ2_1.cp) v(xdut.xarr.xcQ2_1.cn)
-save v(xdut.xarr.xcQ2_2.cp) v(xdut.xarr.xcQ2_2.cn) v(xdut.xarr.xcQ2_3.cp) v(xdut.xarr.xcQ2_3.cn) v(xdut.xarr.xcQ3_0.cp) v(xdut.xarr.xcQ3_0.cn) v(xdut.xarr.xcQ3_1.cp) v(xdut.xarr.xcQ3_1.cn)
-save v(xdut.xarr.xcQ3_2.cp) v(xdut.xarr.xcQ3_2.cn) v(xdut.xarr.xcQ3_3.cp) v(xdut.xarr.xcQ3_3.cn) v(xdut.xarr.xcQ3_4.cp) v(xdut.xarr.xcQ3_4.cn) v(xdut.xarr.xcQ3_5.cp) v(xdut.xarr.xcQ3_5.cn)
-save v(xdut.xarr.xcQ3_6.cp) v(xdut.xarr.xcQ3_6.cn) v(xdut.xarr.xcQ3_7.cp) v(xdut.xarr.xcQ3_7.cn) v(xdut.xarr.xcQ4_0.cp) v(xdut.xarr.xcQ4_0.cn) v(xdut.xarr.xcQ4_1.cp) v(xdut.xarr.xcQ4_1.cn)
-save v(xdut.xarr.xcQ4_2.cp) v(xdut.xarr.xcQ4_2.cn) v(xdut.xarr.xcQ4_3.cp) v(xdut.xarr.xcQ4_3.cn) v(xdut.xarr.xcQ4_4.cp) v(xdut.xarr.xcQ4_4.cn) v(xdut.xarr.xcQ4_5.cp) v(xdut.xarr.xcQ4_5.cn)
-save v(xdut.xarr.xcQ4_6.cp) v(xdut.xarr.xcQ4_6.cn) v(xdut.xarr.xcQ4_7.cp) v(xdut.xarr.xcQ4_7.cn) v(xdut.xarr.xcQ4_8.cp) v(xdut.xarr.xcQ4_8.cn) v(xdut.xarr.xcQ4_9.cp) v(xdut.xarr.xcQ4_9.cn)
-save v(xdut.xarr.xcQ4_10.cp) v(xdut.xarr.xcQ4_10.cn) v(xdut.xarr.xcQ4_11.cp) v(xdut.xarr.xcQ4_11.cn) v(xdut.xarr.xcQ4_12.cp) v(xdut.xarr.xcQ4_12.cn) v(xdut.xarr.xcQ4_13.cp) v(xdut.xarr.xcQ4_13.cn)
-save v(xdut.xarr.xcQ4_14.cp) v(xdut.xarr.xcQ4_14.cn) v(xdut.xarr.xcQ4_15.cp) v(xdut.xarr.xcQ4_15.cn)
+* switch sources of the first cell of each bit; cells of one bit share their lines
+save v(xdut.xcore.xcI0_0.cp) v(xdut.xcore.xcI0_0.cn) v(xdut.xcore.xcI1_0.cp) v(xdut.xcore.xcI1_0.cn) v(xdut.xcore.xcI2_0.cp) v(xdut.xcore.xcI2_0.cn) v(xdut.xcore.xcI3_0.cp) v(xdut.xcore.xcI3_0.cn) v(xdut.xcore.xcI4_0.cp) v(xdut.xcore.xcI4_0.cn)
+save v(xdut.xcore.xcQ0_0.cp) v(xdut.xcore.xcQ0_0.cn) v(xdut.xcore.xcQ1_0.cp) v(xdut.xcore.xcQ1_0.cn) v(xdut.xcore.xcQ2_0.cp) v(xdut.xcore.xcQ2_0.cn) v(xdut.xcore.xcQ3_0.cp) v(xdut.xcore.xcQ3_0.cn) v(xdut.xcore.xcQ4_0.cp) v(xdut.xcore.xcQ4_0.cn)
 
 tran 20p 80n 0 20p
 write step.raw

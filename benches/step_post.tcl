@@ -6,9 +6,9 @@ package require vmmeas 1.0
 
 set plot [lindex [vmmeas::bench_plots step.raw "Transient Analysis" 1] 0]
 set times [vmmeas::scale $plot]
-set sources [lsearch -all -inline -regexp -nocase [dict get $plot names] {^v\(xdut\.xarr\.xc[iq]\d_\d+\.c[pn]\)$}]
-if {[llength $sources] != 124} {
-    error "step.raw holds [llength $sources] switch sources, 124 are expected"
+set sources [lsearch -all -inline -regexp -nocase [dict get $plot names] {^v\(xdut\.xcore\.xc[iq]\d_0[._]c[pn]\)$}]
+if {[llength $sources] != 20} {
+    error "step.raw holds [llength $sources] switch sources, 20 are expected"
 }
 
 # indices of a time window

@@ -1,25 +1,31 @@
-* vecmod: the phase shifter, its five blocks and the estimated wire loads
-
-.include vm_array.spice
+* vecmod: the phase shifter, its five blocks and the estimated wire loads outside the core
 
 .subckt vecmod INP INN OUTP OUTN EN IREF SI MI0 MI1 MI2 MI3 MI4 SQ MQ0 MQ1 MQ2 MQ3 MQ4 VDD VSS
 xbias EN IREF NB VIN VG VCAS FC FCB VDD VSS vm_bias
 xbuf INP INN BP BN VIN NB FC FCB VDD VSS vm_inbuf
-xppf BP BN IP IN QP QN VG FC FCB VSS vm_ppf
-xarr IP IN QP QN VCAS SI MI0 MI1 MI2 MI3 MI4 SQ MQ0 MQ1 MQ2 MQ3 MQ4 SUMP SUMN TAP VDD VSS vm_array
+xcore BP BN VG FC FCB VCAS
++ POSI0 NEGI0 DUMI0 POSI1 NEGI1 DUMI1 POSI2 NEGI2 DUMI2 POSI3 NEGI3 DUMI3 POSI4 NEGI4 DUMI4
++ POSQ0 NEGQ0 DUMQ0 POSQ1 NEGQ1 DUMQ1 POSQ2 NEGQ2 DUMQ2 POSQ3 NEGQ3 DUMQ3 POSQ4 NEGQ4 DUMQ4
++ SUMP SUMN TAP IP IN QP QN VSS vm_core
 xsum SUMP SUMN TAP NB OUTP OUTN VDD VSS vm_sum
 
-* buffer to filter, short and wide
+* steering drivers, one a bit, beside the core
+xdI0 MI0 SI POSI0 NEGI0 DUMI0 VDD VSS vm_drv
+xdI1 MI1 SI POSI1 NEGI1 DUMI1 VDD VSS vm_drv
+xdI2 MI2 SI POSI2 NEGI2 DUMI2 VDD VSS vm_drv
+xdI3 MI3 SI POSI3 NEGI3 DUMI3 VDD VSS vm_drv
+xdI4 MI4 SI POSI4 NEGI4 DUMI4 VDD VSS vm_drv
+xdQ0 MQ0 SQ POSQ0 NEGQ0 DUMQ0 VDD VSS vm_drv
+xdQ1 MQ1 SQ POSQ1 NEGQ1 DUMQ1 VDD VSS vm_drv
+xdQ2 MQ2 SQ POSQ2 NEGQ2 DUMQ2 VDD VSS vm_drv
+xdQ3 MQ3 SQ POSQ3 NEGQ3 DUMQ3 VDD VSS vm_drv
+xdQ4 MQ4 SQ POSQ4 NEGQ4 DUMQ4 VDD VSS vm_drv
+
+* buffer to core, short and wide
 cwBP BP VSS 20f
 cwBN BN VSS 20f
 
-* filter outputs from the filter's edge to the array
-cwIP IP VSS 10f
-cwIN IN VSS 10f
-cwQP QP VSS 10f
-cwQN QN VSS 10f
-
-* bias lines across the block
+* bias lines across the block, up to the core's edge
 cwNB NB VSS 80f
 cwVIN VIN VSS 30f
 cwVG VG VSS 40f
@@ -27,7 +33,80 @@ cwVCAS VCAS VSS 60f
 cwFC FC VSS 40f
 cwFCB FCB VSS 40f
 
-* array to summing stage, and output to the pins
+* steering lines from each driver to the core's edge
+cwPOSI0 POSI0 VSS 4f
+cwNEGI0 NEGI0 VSS 4f
+cwDUMI0 DUMI0 VSS 4f
+cwPOSI1 POSI1 VSS 4f
+cwNEGI1 NEGI1 VSS 4f
+cwDUMI1 DUMI1 VSS 4f
+cwPOSI2 POSI2 VSS 4f
+cwNEGI2 NEGI2 VSS 4f
+cwDUMI2 DUMI2 VSS 4f
+cwPOSI3 POSI3 VSS 4f
+cwNEGI3 NEGI3 VSS 4f
+cwDUMI3 DUMI3 VSS 4f
+cwPOSI4 POSI4 VSS 4f
+cwNEGI4 NEGI4 VSS 4f
+cwDUMI4 DUMI4 VSS 4f
+cwPOSQ0 POSQ0 VSS 4f
+cwNEGQ0 NEGQ0 VSS 4f
+cwDUMQ0 DUMQ0 VSS 4f
+cwPOSQ1 POSQ1 VSS 4f
+cwNEGQ1 NEGQ1 VSS 4f
+cwDUMQ1 DUMQ1 VSS 4f
+cwPOSQ2 POSQ2 VSS 4f
+cwNEGQ2 NEGQ2 VSS 4f
+cwDUMQ2 DUMQ2 VSS 4f
+cwPOSQ3 POSQ3 VSS 4f
+cwNEGQ3 NEGQ3 VSS 4f
+cwDUMQ3 DUMQ3 VSS 4f
+cwPOSQ4 POSQ4 VSS 4f
+cwNEGQ4 NEGQ4 VSS 4f
+cwDUMQ4 DUMQ4 VSS 4f
+
+* inside the core, until it is extracted: filter outputs, steering lines at
+* 3 fF a cell, summing rails, centre tap and VCAS across the array
+cwIP IP VSS 50f
+cwIN IN VSS 50f
+cwQP QP VSS 50f
+cwQN QN VSS 50f
+ciPOSI0 POSI0 VSS 3f
+ciNEGI0 NEGI0 VSS 3f
+ciDUMI0 DUMI0 VSS 3f
+ciPOSI1 POSI1 VSS 6f
+ciNEGI1 NEGI1 VSS 6f
+ciDUMI1 DUMI1 VSS 6f
+ciPOSI2 POSI2 VSS 12f
+ciNEGI2 NEGI2 VSS 12f
+ciDUMI2 DUMI2 VSS 12f
+ciPOSI3 POSI3 VSS 24f
+ciNEGI3 NEGI3 VSS 24f
+ciDUMI3 DUMI3 VSS 24f
+ciPOSI4 POSI4 VSS 48f
+ciNEGI4 NEGI4 VSS 48f
+ciDUMI4 DUMI4 VSS 48f
+ciPOSQ0 POSQ0 VSS 3f
+ciNEGQ0 NEGQ0 VSS 3f
+ciDUMQ0 DUMQ0 VSS 3f
+ciPOSQ1 POSQ1 VSS 6f
+ciNEGQ1 NEGQ1 VSS 6f
+ciDUMQ1 DUMQ1 VSS 6f
+ciPOSQ2 POSQ2 VSS 12f
+ciNEGQ2 NEGQ2 VSS 12f
+ciDUMQ2 DUMQ2 VSS 12f
+ciPOSQ3 POSQ3 VSS 24f
+ciNEGQ3 NEGQ3 VSS 24f
+ciDUMQ3 DUMQ3 VSS 24f
+ciPOSQ4 POSQ4 VSS 48f
+ciNEGQ4 NEGQ4 VSS 48f
+ciDUMQ4 DUMQ4 VSS 48f
+ciSUMP SUMP VSS 80f
+ciSUMN SUMN VSS 80f
+ciTAP TAP VSS 60f
+ciVCAS VCAS VSS 60f
+
+* core to summing stage, and output to the pins
 cwSUMP SUMP VSS 30f
 cwSUMN SUMN VSS 30f
 cwOUTP OUTP VSS 40f

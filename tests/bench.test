@@ -71,12 +71,18 @@ test bench-2.1 {the ac deck sets code 9's steering bits} -body {
     }
 } -result {vmi2 vmi4 vmq3 vmq4}
 
-test bench-2.2 {the ac deck holds 64 states, each with its .op and .ac} -body {
+test bench-2.2 {the ac deck holds 64 states, each one .ac that keeps its own operating point} -body {
     set file [open [file join $scratch ac.sp]]
     set text [read $file]
     close $file
-    list [regexp -all {\n\* code \d+\n} $text] [regexp -all {\nop\n} $text] [regexp -all {\nac lin 168 2.40G 2.4835G\n} $text]
-} -result {64 64 64}
+    set plots [regexp -all -inline {\nsetplot op(\d+)\n} $text]
+    set order [lmap {match number} $plots {set number}]
+    set expected {}
+    for {set k 1} {$k <= 64} {incr k} { lappend expected $k }
+    list [regexp -all {\n\* code \d+\n} $text] [regexp -all {\nop\n} $text] \
+        [regexp -all {\nac lin 168 2.40G 2.4835G\n} $text] [regexp -all {\n.options keepopinfo\n} $text] \
+        [expr {$order eq $expected}]
+} -result {64 0 64 1 1}
 
 file delete -force $scratch
 cleanupTests

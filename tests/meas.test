@@ -237,4 +237,37 @@ test worst-5.6 {a value that is not a number fails} -body {
     vmmeas::worst {a 1.0 b nan? c 2.0}
 } -returnCodes error -match glob -result *
 
+# Image ratio of a quadrature pair
+
+proc response {gain phase} { dict create gain_db $gain phase_deg $phase }
+
+test image-6.1 {ideal quadrature has no image} -body {
+    vmmeas::image_pct [response -3.0 40.0] [response -3.0 -50.0]
+} -match approx -result {0.0 1e-9}
+
+test image-6.2 {a 2 degree quadrature error gives tan(1 degree)} -body {
+    vmmeas::image_pct [response 0.0 10.0] [response 0.0 -78.0]
+} -match approx -result {1.7455064928 1e-8}
+
+test image-6.3 {Q at twice the amplitude of I gives a third} -body {
+    list [vmmeas::image_pct [response 0.0 0.0] [response 6.0205999133 -90.0]] \
+        [vmmeas::image_pct [response 6.0205999133 0.0] [response 0.0 -90.0]]
+} -match approx -result {33.333333333 1e-7 33.333333333 1e-7}
+
+test image-6.4 {Q leading I is nearly all image} -body {
+    vmmeas::image_pct [response 0.0 0.0] [response 0.0 89.0]
+} -match approx -result {11458.865 1e-2}
+
+test image-6.5 {Q leading I by exactly 90 degrees fails} -body {
+    vmmeas::image_pct [response 0.0 0.0] [response 0.0 90.0]
+} -returnCodes error -result {image_pct: the pair holds only the image}
+
+test image-6.6 {a response without a phase fails} -body {
+    vmmeas::image_pct [dict create gain_db 0.0] [response 0.0 -90.0]
+} -returnCodes error -match glob -result *phase_deg*
+
+test image-6.7 {a garbled gain fails} -body {
+    vmmeas::image_pct [response 0.0 0.0] [response nan -90.0]
+} -returnCodes error -match glob -result {image_pct: gain_db of qResponse is 'nan'*}
+
 cleanupTests

@@ -437,7 +437,7 @@ C {lab_pin.sym} 1520 -90 0 1 {name=l200 lab=VT}
 C {lab_pin.sym} 1480 -120 0 0 {name=l201 lab=VIN}
 C {lab_pin.sym} 1520 -120 0 1 {name=l202 lab=VSS}
 T {pair replica, 1/40 of M1} 1570 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 30 0 0 {name=R1 W=0.5 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 30 0 0 {name=R1 W=0.69 L=14.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 0 0 1 {name=l203 lab=VT}
 C {lab_pin.sym} 1500 60 0 1 {name=l204 lab=VSS}
 C {lab_pin.sym} 1480 30 0 0 {name=l205 lab=VSS}
@@ -479,7 +479,7 @@ C {lab_pin.sym} 2220 -150 0 1 {name=l220 lab=KVIN}
 C {lab_pin.sym} 2220 -90 0 1 {name=l221 lab=VTB}
 C {lab_pin.sym} 2180 -120 0 0 {name=l222 lab=KVIN}
 C {lab_pin.sym} 2220 -120 0 1 {name=l223 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2200 30 0 0 {name=R2 W=0.5 L=10 model=res_high_po spiceprefix=X mult=16}
+C {sky130_fd_pr/res_high_po.sym} 2200 30 0 0 {name=R2 W=0.69 L=14.55 model=res_high_po spiceprefix=X mult=16}
 C {lab_pin.sym} 2200 0 0 1 {name=l224 lab=VTB}
 C {lab_pin.sym} 2200 60 0 1 {name=l225 lab=VSS}
 C {lab_pin.sym} 2180 30 0 0 {name=l226 lab=VSS}
@@ -633,7 +633,7 @@ C {lab_pin.sym} 4520 -90 0 1 {name=l294 lab=CR}
 C {lab_pin.sym} 4480 -120 0 0 {name=l295 lab=VCAS}
 C {lab_pin.sym} 4520 -120 0 1 {name=l296 lab=VSS}
 T {cascode replica} 4570 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4500 30 0 0 {name=R3 W=0.5 L=21.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4500 30 0 0 {name=R3 W=0.69 L=30.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4500 0 0 1 {name=l297 lab=CR}
 C {lab_pin.sym} 4500 60 0 1 {name=l298 lab=VSS}
 C {lab_pin.sym} 4480 30 0 0 {name=l299 lab=VSS}
@@ -675,7 +675,7 @@ C {lab_pin.sym} 5220 -150 0 1 {name=l314 lab=KVCAS}
 C {lab_pin.sym} 5220 -90 0 1 {name=l315 lab=CRB}
 C {lab_pin.sym} 5180 -120 0 0 {name=l316 lab=KVCAS}
 C {lab_pin.sym} 5220 -120 0 1 {name=l317 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 5200 30 0 0 {name=R4 W=0.5 L=21.5 model=res_high_po spiceprefix=X mult=40}
+C {sky130_fd_pr/res_high_po.sym} 5200 30 0 0 {name=R4 W=0.69 L=30.84 model=res_high_po spiceprefix=X mult=40}
 C {lab_pin.sym} 5200 0 0 1 {name=l318 lab=CRB}
 C {lab_pin.sym} 5200 60 0 1 {name=l319 lab=VSS}
 C {lab_pin.sym} 5180 30 0 0 {name=l320 lab=VSS}

@@ -12,12 +12,12 @@ T {2.07 pF, large against the pair's gate, bottom plate on the pin} 30 -520 0 0 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 1 {name=l3 lab=GN}
 C {lab_pin.sym} 0 -170 0 1 {name=l4 lab=INN}
-C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=R1 W=0.5 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=R1 W=0.69 L=11.71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -530 0 1 {name=l5 lab=VIN}
 C {lab_pin.sym} 300 -470 0 1 {name=l6 lab=GP}
 C {lab_pin.sym} 280 -500 0 0 {name=l7 lab=VSS}
 T {6 kohm, far above the 50 ohm source} 330 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=R2 W=0.5 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=R2 W=0.69 L=11.71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -230 0 1 {name=l8 lab=VIN}
 C {lab_pin.sym} 300 -170 0 1 {name=l9 lab=GN}
 C {lab_pin.sym} 280 -200 0 0 {name=l10 lab=VSS}
@@ -56,12 +56,12 @@ C {lab_pin.sym} 670 -170 0 1 {name=l24 lab=VIN}
 C {lab_pin.sym} 630 -140 0 0 {name=l25 lab=FCB}
 C {lab_pin.sym} 670 -140 0 1 {name=l26 lab=VDD}
 T {pair, loads and tail} 1100 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -550 0 0 {name=R3 W=8 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -550 0 0 {name=R3 W=5.73 L=1.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -580 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1200 -520 0 1 {name=l28 lab=OUTP}
 C {lab_pin.sym} 1180 -550 0 0 {name=l29 lab=VSS}
 T {182 ohm, outputs near 1.44 V at 2 mA} 1230 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1550 -550 0 0 {name=R4 W=8 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1550 -550 0 0 {name=R4 W=5.73 L=1.93 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1550 -580 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 1550 -520 0 1 {name=l31 lab=OUTN}
 C {lab_pin.sym} 1530 -550 0 0 {name=l32 lab=VSS}

@@ -86,3 +86,28 @@ proc ::vmmeas::worst {pairs {direction largest}} {
     }
     dict create value $worstValue label $worstLabel
 }
+
+# Image ratio of a quadrature pair in percent, from the responses of I and Q
+# (dicts with gain_db and phase_deg). Q lags I by 90 degrees, so I + jQ holds
+# the wanted sideband and I - jQ the image.
+proc ::vmmeas::image_pct {iResponse qResponse} {
+    foreach key {gain_db phase_deg} {
+        foreach name {iResponse qResponse} {
+            set value [dict get [set $name] $key]
+            if {![string is double -strict $value] || [catch {expr {$value * 1.0}}]} {
+                error "image_pct: $key of $name is '$value', not a number"
+            }
+        }
+    }
+    set ratio [expr {pow(10.0, ([dict get $qResponse gain_db] - [dict get $iResponse gain_db]) / 20.0)}]
+    set turn [expr {([dict get $qResponse phase_deg] - [dict get $iResponse phase_deg] + 90.0) * acos(-1.0) / 180.0}]
+    set wantedRe [expr {1.0 + $ratio * cos($turn)}]
+    set wantedIm [expr {$ratio * sin($turn)}]
+    set imageRe [expr {1.0 - $ratio * cos($turn)}]
+    set imageIm [expr {-$ratio * sin($turn)}]
+    set wanted [expr {hypot($wantedRe, $wantedIm)}]
+    if {!($wanted > 1e-9 * (1.0 + $ratio))} {
+        error "image_pct: the pair holds only the image"
+    }
+    return [expr {100.0 * hypot($imageRe, $imageIm) / $wanted}]
+}

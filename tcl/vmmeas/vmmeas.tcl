@@ -3,7 +3,7 @@
 namespace eval ::vmmeas {
     namespace export wrap mean rms db circular_mean difference spread_pct \
         read_raw plots_named bench_plots vector scale frequency_index ac_response \
-        sine_fit wake_time phase_errors rms_errors step_error_max worst
+        sine_fit wake_time phase_errors rms_errors step_error_max worst image_pct
     variable home [file dirname [file normalize [info script]]]
 }
 
