@@ -1,4 +1,4 @@
-* vecmod function: codes 0, 9, 18 to 63 registered on a 50 MHz clock, the logic co-simulated
+* vecmod function: codes 0, 9, 18 to 63 registered on a 50 MHz clock, one a cycle, the logic co-simulated
 
 .include $ROOT/spice/vecmod.spice
 .include $ROOT/benches/bench_parts.spice
@@ -26,25 +26,25 @@ cclk clk 0 5f
 vrst reset 0 pwl(0 0 5n 0 5.2n {vdd})
 rrst reset rst_n 50
 
-* code 9 k from 40 k ns, each loaded on the edge 10 ns later; 9 k repeats k in both halves of the code
-vcode0 code0_drive 0 pwl(0 0 39.9n 0 40.1n {vdd} 79.9n {vdd} 80.1n 0 119.9n 0 120.1n {vdd} 159.9n {vdd} 160.1n 0
-+ 199.9n 0 200.1n {vdd} 239.9n {vdd} 240.1n 0 279.9n 0 280.1n {vdd})
+* code 9 k from 20 k ns, each loaded on the edge 10 ns later; 9 k repeats k in both halves of the code
+vcode0 code0_drive 0 pwl(0 0 19.9n 0 20.1n {vdd} 39.9n {vdd} 40.1n 0 59.9n 0 60.1n {vdd} 79.9n {vdd} 80.1n
++ 0 99.9n 0 100.1n {vdd} 119.9n {vdd} 120.1n 0 139.9n 0 140.1n {vdd})
 rcode0 code0_drive code0 50
 ccode0 code0 0 5f
-vcode1 code1_drive 0 pwl(0 0 79.9n 0 80.1n {vdd} 159.9n {vdd} 160.1n 0 239.9n 0 240.1n {vdd})
+vcode1 code1_drive 0 pwl(0 0 39.9n 0 40.1n {vdd} 79.9n {vdd} 80.1n 0 119.9n 0 120.1n {vdd})
 rcode1 code1_drive code1 50
 ccode1 code1 0 5f
-vcode2 code2_drive 0 pwl(0 0 159.9n 0 160.1n {vdd})
+vcode2 code2_drive 0 pwl(0 0 79.9n 0 80.1n {vdd})
 rcode2 code2_drive code2 50
 ccode2 code2 0 5f
-vcode3 code3_drive 0 pwl(0 0 39.9n 0 40.1n {vdd} 79.9n {vdd} 80.1n 0 119.9n 0 120.1n {vdd} 159.9n {vdd} 160.1n 0
-+ 199.9n 0 200.1n {vdd} 239.9n {vdd} 240.1n 0 279.9n 0 280.1n {vdd})
+vcode3 code3_drive 0 pwl(0 0 19.9n 0 20.1n {vdd} 39.9n {vdd} 40.1n 0 59.9n 0 60.1n {vdd} 79.9n {vdd} 80.1n
++ 0 99.9n 0 100.1n {vdd} 119.9n {vdd} 120.1n 0 139.9n 0 140.1n {vdd})
 rcode3 code3_drive code3 50
 ccode3 code3 0 5f
-vcode4 code4_drive 0 pwl(0 0 79.9n 0 80.1n {vdd} 159.9n {vdd} 160.1n 0 239.9n 0 240.1n {vdd})
+vcode4 code4_drive 0 pwl(0 0 39.9n 0 40.1n {vdd} 79.9n {vdd} 80.1n 0 119.9n 0 120.1n {vdd})
 rcode4 code4_drive code4 50
 ccode4 code4 0 5f
-vcode5 code5_drive 0 pwl(0 0 159.9n 0 160.1n {vdd})
+vcode5 code5_drive 0 pwl(0 0 79.9n 0 80.1n {vdd})
 rcode5 code5_drive code5 50
 ccode5 code5 0 5f
 
@@ -64,7 +64,7 @@ xload outp outn vddl 0 vm_load
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(si) v(mi0) v(mi1) v(mi2) v(mi3) v(mi4) v(sq) v(mq0) v(mq1) v(mq2) v(mq3) v(mq4)
-tran 20p 330n 0 20p
+tran 20p 170n 0 20p
 write func.raw
 .endc
 .end

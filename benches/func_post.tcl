@@ -39,13 +39,13 @@ proc steering {plot times time threshold} {
     return $word
 }
 
-# code 9 k is registered at 50 + 40 (k - 1) ns; each fit skips 12 ns of settling
+# code 9 k is registered at 10 + 20 k ns; each fit skips 6 ns of settling
 set frequency 2.44e9
 set codes {}
 set phases {}
 for {set k 0} {$k < 8} {incr k} {
-    set start [expr {$k == 0 ? 25e-9 : (50 + 40 * ($k - 1) + 12) * 1e-9}]
-    set end [expr {$k == 0 ? 48e-9 : $start + 26e-9}]
+    set start [expr {$k == 0 ? 14e-9 : (10 + 20 * $k + 6) * 1e-9}]
+    set end [expr {$k == 0 ? 28e-9 : $start + 12e-9}]
     set driven [steering $plot $times [expr {($start + $end) / 2}] $threshold]
     if {$driven ne $table([expr {9 * $k}])} {
         error "code [expr {9 * $k}]: the drivers' inputs read SI MI SQ MQ = $driven, the decoder's table gives $table([expr {9 * $k}])"

@@ -1,4 +1,4 @@
-* vecmod wake-up: EN rises at 20 ns at code 9, settled power from 300 to 400 ns
+* vecmod wake-up: EN rises at 20 ns at code 9, settled from 180 to 240 ns
 
 .include $ROOT/spice/vecmod.spice
 .include $ROOT/benches/bench_parts.spice
@@ -39,9 +39,9 @@ xload outp outn vddl 0 vm_load
 
 .control
 save v(outp) v(outn) i(vdd) v(en) v(xdut.nb) v(xdut.vin) v(xdut.vg) v(xdut.vcas) v(xdut.fc) v(xdut.bp) v(xdut.bn) v(xdut.ip) v(xdut.qp)
-tran 20p 400n 0 20p
+tran 20p 240n 0 20p
 write wake.raw
-meas tran idd_settled avg i(vdd) from=300n to=400n
+meas tran idd_settled avg i(vdd) from=180n to=240n
 let p_mw = -1000 * idd_settled * @vdd[dc]
 print p_mw
 .endc

@@ -8,6 +8,6 @@ set plot [lindex [vmmeas::bench_plots wake.raw "Transient Analysis" 1] 0]
 set times [vmmeas::scale $plot]
 set output [vmmeas::difference [vmmeas::vector $plot v(outp)] [vmmeas::vector $plot v(outn)]]
 
-set result [vmmeas::wake_time $times $output 2.44e9 20e-9 300e-9 400e-9]
+set result [vmmeas::wake_time $times $output 2.44e9 20e-9 180e-9 240e-9]
 puts "t_wake_ns = [format %.2f [expr {1e9 * [dict get $result t_wake]}]]"
 puts "settled_amplitude_mv = [format %.3f [expr {1e3 * [dict get $result ref_amplitude]}]]"
