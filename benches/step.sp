@@ -48,9 +48,13 @@ xload outp outn vddl 0 vm_load
 
 .control
 save v(xdut.vcas) v(xdut.vg) v(xdut.ip) v(xdut.qp) v(xdut.sump) v(xdut.tap) v(outp)
-* switch sources of the first cell of each bit; cells of one bit share their lines
+* switch sources of the first cell of each bit, which share their lines with
+* the rest of the bit; schematic names first, then the extracted core's
+* labels, and only one set exists in a run
 save v(xdut.xcore.xcI0_0.cp) v(xdut.xcore.xcI0_0.cn) v(xdut.xcore.xcI1_0.cp) v(xdut.xcore.xcI1_0.cn) v(xdut.xcore.xcI2_0.cp) v(xdut.xcore.xcI2_0.cn) v(xdut.xcore.xcI3_0.cp) v(xdut.xcore.xcI3_0.cn) v(xdut.xcore.xcI4_0.cp) v(xdut.xcore.xcI4_0.cn)
 save v(xdut.xcore.xcQ0_0.cp) v(xdut.xcore.xcQ0_0.cn) v(xdut.xcore.xcQ1_0.cp) v(xdut.xcore.xcQ1_0.cn) v(xdut.xcore.xcQ2_0.cp) v(xdut.xcore.xcQ2_0.cn) v(xdut.xcore.xcQ3_0.cp) v(xdut.xcore.xcQ3_0.cn) v(xdut.xcore.xcQ4_0.cp) v(xdut.xcore.xcQ4_0.cn)
+save v(xdut.xcore.xci0_0_cp) v(xdut.xcore.xci0_0_cn) v(xdut.xcore.xci1_0_cp) v(xdut.xcore.xci1_0_cn) v(xdut.xcore.xci2_0_cp) v(xdut.xcore.xci2_0_cn) v(xdut.xcore.xci3_0_cp) v(xdut.xcore.xci3_0_cn) v(xdut.xcore.xci4_0_cp) v(xdut.xcore.xci4_0_cn)
+save v(xdut.xcore.xcq0_0_cp) v(xdut.xcore.xcq0_0_cn) v(xdut.xcore.xcq1_0_cp) v(xdut.xcore.xcq1_0_cn) v(xdut.xcore.xcq2_0_cp) v(xdut.xcore.xcq2_0_cn) v(xdut.xcore.xcq3_0_cp) v(xdut.xcore.xcq3_0_cn) v(xdut.xcore.xcq4_0_cp) v(xdut.xcore.xcq4_0_cn)
 
 tran 20p 80n 0 20p
 write step.raw

@@ -1,4 +1,4 @@
-* vecmod: the phase shifter, its five blocks and the estimated wire loads outside the core
+* vecmod: the phase shifter, its blocks and the estimated wire loads outside the drawn core
 
 .subckt vecmod INP INN OUTP OUTN EN IREF SI MI0 MI1 MI2 MI3 MI4 SQ MQ0 MQ1 MQ2 MQ3 MQ4 VDD VSS
 xbias EN IREF NB VIN VG VCAS FC FCB VDD VSS vm_bias
@@ -64,47 +64,6 @@ cwDUMQ3 DUMQ3 VSS 4f
 cwPOSQ4 POSQ4 VSS 4f
 cwNEGQ4 NEGQ4 VSS 4f
 cwDUMQ4 DUMQ4 VSS 4f
-
-* inside the core, until it is extracted: filter outputs, steering lines at
-* 3 fF a cell, summing rails, centre tap and VCAS across the array
-cwIP IP VSS 50f
-cwIN IN VSS 50f
-cwQP QP VSS 50f
-cwQN QN VSS 50f
-ciPOSI0 POSI0 VSS 3f
-ciNEGI0 NEGI0 VSS 3f
-ciDUMI0 DUMI0 VSS 3f
-ciPOSI1 POSI1 VSS 6f
-ciNEGI1 NEGI1 VSS 6f
-ciDUMI1 DUMI1 VSS 6f
-ciPOSI2 POSI2 VSS 12f
-ciNEGI2 NEGI2 VSS 12f
-ciDUMI2 DUMI2 VSS 12f
-ciPOSI3 POSI3 VSS 24f
-ciNEGI3 NEGI3 VSS 24f
-ciDUMI3 DUMI3 VSS 24f
-ciPOSI4 POSI4 VSS 48f
-ciNEGI4 NEGI4 VSS 48f
-ciDUMI4 DUMI4 VSS 48f
-ciPOSQ0 POSQ0 VSS 3f
-ciNEGQ0 NEGQ0 VSS 3f
-ciDUMQ0 DUMQ0 VSS 3f
-ciPOSQ1 POSQ1 VSS 6f
-ciNEGQ1 NEGQ1 VSS 6f
-ciDUMQ1 DUMQ1 VSS 6f
-ciPOSQ2 POSQ2 VSS 12f
-ciNEGQ2 NEGQ2 VSS 12f
-ciDUMQ2 DUMQ2 VSS 12f
-ciPOSQ3 POSQ3 VSS 24f
-ciNEGQ3 NEGQ3 VSS 24f
-ciDUMQ3 DUMQ3 VSS 24f
-ciPOSQ4 POSQ4 VSS 48f
-ciNEGQ4 NEGQ4 VSS 48f
-ciDUMQ4 DUMQ4 VSS 48f
-ciSUMP SUMP VSS 80f
-ciSUMN SUMN VSS 80f
-ciTAP TAP VSS 60f
-ciVCAS VCAS VSS 60f
 
 * core to summing stage, and output to the pins
 cwSUMP SUMP VSS 30f
