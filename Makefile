@@ -19,12 +19,21 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@
 
-# benches written from the decoder's table
-benches: build/benches/ac.sp
+# benches written from the decoder's table; the core's own bench carries the
+# blocks around the core as fixtures
+FIXTURES := vm_bias vm_inbuf vm_sum vm_drv
+benches: build/benches/ac.sp build/benches/core.sp
 
 build/benches/ac.sp: benches/ac_gen.tcl benches/decode_table.tcl build/ctrl/decode_table.txt
 	@mkdir -p $(@D)
 	tclsh benches/ac_gen.tcl build/ctrl/decode_table.txt $@
+
+build/benches/core_fixtures.spice: benches/fixtures.tcl $(FIXTURES:%=build/xschem/%.spice)
+	@mkdir -p $(@D)
+	tclsh benches/fixtures.tcl $@ $(FIXTURES:%=build/xschem/%.spice)
+
+build/benches/core.sp: benches/ac_gen.tcl benches/decode_table.tcl build/ctrl/decode_table.txt build/benches/core_fixtures.spice
+	tclsh benches/ac_gen.tcl build/ctrl/decode_table.txt $@ build/benches/core_fixtures.spice
 
 # the 64-state .ac run at the typical corner, with its state table
 ac: all

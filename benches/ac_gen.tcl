@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
 # Writes the 64-state .op/.ac deck from the decoder's table.
-# Usage: tclsh benches/ac_gen.tcl TABLE DECK
+# Usage: tclsh benches/ac_gen.tcl TABLE DECK ?FIXTURES?
+# FIXTURES, a netlist of fixture blocks, is included for the core's own bench.
 
-lassign $argv table_path deck_path
-if {$deck_path eq ""} {
-    puts stderr "usage: ac_gen.tcl TABLE DECK"
+lassign $argv table_path deck_path fixtures_path
+if {$deck_path eq "" || [llength $argv] > 3} {
+    puts stderr "usage: ac_gen.tcl TABLE DECK ?FIXTURES?"
     exit 2
 }
 
@@ -22,7 +23,10 @@ proc levels {si mi sq mq} {
 }
 
 set deck [open $deck_path w]
-puts $deck "* vecmod 64 states, .op and .ac (written by benches/ac_gen.tcl from the decoder's table)"
+puts $deck "* vecmod 64 states, each .ac with its operating point (written by benches/ac_gen.tcl from the decoder's table)"
+if {$fixtures_path ne ""} {
+    puts $deck ".include \$ROOT/$fixtures_path"
+}
 puts $deck {
 .include $ROOT/spice/vecmod.spice
 .include $ROOT/benches/bench_parts.spice
