@@ -3,7 +3,8 @@
 namespace eval ::vmmeas {
     namespace export wrap mean rms db circular_mean difference spread_pct \
         read_raw plots_named bench_plots vector scale frequency_index ac_response \
-        sine_fit wake_time phase_errors rms_errors step_error_max worst image_pct
+        sine_fit wake_time phase_errors rms_errors step_error_max worst image_pct \
+        double_injection phase_margin
     variable home [file dirname [file normalize [info script]]]
 }
 
@@ -83,7 +84,7 @@ proc ::vmmeas::spread_pct {values} {
 }
 
 apply {{home} {
-    foreach part {raw fit states} {
+    foreach part {raw fit states loop} {
         source [file join $home $part.tcl]
     }
 }} $::vmmeas::home

@@ -44,6 +44,8 @@ All procedures are in the namespace `::vmmeas`. Angles are in degrees and wrappe
 | `rms_errors phases gains ?step?` | dict `phase_rms_deg`, `gain_rms_db`, `offset_deg`, `gain_mean_db`, `phase_errors`, `gain_errors` |
 | `step_error_max codes phases ?step?` | dict `max_deg`, `code`, `offset_deg`, `errors` |
 | `worst pairs ?largest\|smallest?` | dict `value`, `label` of the worst of `label value` pairs |
+| `double_injection drives gates currents` | loop gain T at each point of a double-injection probe, as `{re im}` pairs |
+| `phase_margin frequencies gains` | dict `margin_deg`, `crossover_hz`, `crossings`, `low_gain_db`, `low_phase_deg` |
 | `wrap degrees`, `mean values`, `rms values`, `db ratio` | numbers (`db` is 20 log10 of the magnitude) |
 | `circular_mean degrees`, `difference a b`, `spread_pct values` | number, list, largest deviation from the mean in percent of the mean |
 
@@ -60,6 +62,12 @@ The decoder's own constellation, c(r) = round(31.3 cos(r x 5.625 degrees)), give
 ## Wake-up time
 
 `wake_time` fits the reference amplitude and phase over [ref_start, ref_end], then slides windows of `-periods` periods in steps of `-step` periods from the enable time up to ref_start. The output is settled at the end of the earliest window that, with every later window, is within the tolerances of the reference, and t_wake is that time minus the enable time. Because a window reads roughly the state at its centre, t_wake comes out about half a window after the instant the envelope enters the tolerance. If the last window before the reference is still outside, the procedure raises an error.
+
+## Loop gain
+
+The `stab` bench opens a loop at one gate and puts a probe there: a series source from the driving node to the gate, and a current source into the driving node. Two copies of the circuit share one operating point. In one the source steps the gate by 1 V, and we read both node voltages. In the other a unit current goes into the driving node, and we read the source's current. `double_injection` combines them by Middlebrook's double injection, T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(drive) / v(gate) and Ti the ratio of the current into the driver side to the current into the gate side. T is exact whatever the impedances at the break, and it is positive at low frequency for a negative feedback loop.
+
+`phase_margin` unwraps the phase from the lowest frequency and takes 180 degrees plus the phase at every crossing of unity gain, interpolated in log frequency and dB. It returns the lowest. A loop gain below unity at the lowest frequency, still above it at the highest, with positive feedback at the lowest frequency, or with a phase step over 90 degrees between points raises an error, because none of these has a margin to read.
 
 ## Example
 
