@@ -41,6 +41,13 @@ The project's own rows keep cases of the design review as gates. In the same run
 
 Ranges are over the eight mismatch samples. The input compression point is a stretch row that the design does not aim at, because the overdrive it needs would cost the buffer 6 dB of gain. The rows of the real-number model, the logic's own bench and its OpenROAD flow are not built yet and stand in `signoff/pending`, which CI prints.
 
+The bias loops' phase margins (row `bias_stability`, at least 60 degrees) come from separate `signoff sim signoff/vecmod.toml stab --corner C --samples 0` runs on the schematic, not from that CI run.
+
+| Loop | tt | ss | ff |
+|---|---|---|---|
+| VG replica, enabled (deg) | 103.6 | 105.3 | 102.4 |
+| Fast-charge copy, FC asserted (deg) | 125.7 | 80.0 | 140.2 |
+
 ## Ports
 
 | Port | Direction | Description |
@@ -82,7 +89,7 @@ Once set up, `make ac` and `make check` do the same. `make all` builds the xsche
 | `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
 | `doc/` | design review table and design notes |
 
-The benches are `ac` (64 states by `alter`, .op and .ac), `func` (eight codes registered on CLK with the logic co-simulated in Icarus through d_cosim), `wake` (EN rising at 20 ns, 400 ns), `pd` (1 us of power-down with the logic as the kit's cells of its synthesised netlist), `p1db`, `step` (code steps 10 to 11 and 15 to 16) and `frontend` (bias, buffer and filter into the array's gate load). Signals and clocks enter through a real source impedance with real edges, and the output drives a copy of the next stage's input on its own supply.
+The benches are `ac` (64 states by `alter`, .op and .ac), `func` (eight codes registered on CLK with the logic co-simulated in Icarus through d_cosim), `wake` (EN rising at 20 ns, 400 ns), `pd` (1 us of power-down with the logic as the kit's cells of its synthesised netlist), `p1db`, `step` (code steps 10 to 11 and 15 to 16), `frontend` (bias, buffer and filter into the array's gate load) and `stab` (each local loop of the bias opened at one gate, with the buffer, the filter and the array's gates as its load). Signals and clocks enter through a real source impedance with real edges, and the output drives a copy of the next stage's input on its own supply.
 
 ## References
 
