@@ -74,7 +74,7 @@ On a fresh machine, these two commands do all the set-up (the Debian packages th
 | `.ci/run ac` | the main job: the 64-state .ac run at tt, which prints the state table (gain, phase, errors, supply current, output DC, gm currents) and the figures |
 | `.ci/run` | the tests: it calls `make check`, which builds everything from source, runs the tcltest tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
 
-Once set up, `make ac` and `make check` do the same. `make all` builds the xschem netlists, the Icarus image of the logic, the decoder's table, the synthesised cell netlist and the generated `ac` deck under `build/`. A single bench at one corner runs with `signoff sim signoff/vecmod.toml BENCH --corner tt --samples 0`.
+Once set up, `make ac` and `make check` do the same. `make all` builds the xschem netlists, the Icarus image of the logic, the decoder's table, the synthesised cell netlist and the generated `ac` deck under `build/`. A single bench at one corner runs with `signoff sim signoff/vecmod.toml BENCH --corner tt --samples 0`. `make crossings`, which CI does not run, takes each block's shortest bench to the crossings of the specification's ranges that the three corners leave out (slow and hot, fast and cold, fast and hot at the lowest supply, and each process with the other end's passives). Its results are in `doc/crossings.md`.
 
 ## Contents
 
@@ -87,7 +87,8 @@ Once set up, `make ac` and `make check` do the same. `make all` builds the xsche
 | `tcl/` | the measurement package `vmmeas`, synthesis and netlist conversion scripts |
 | `tests/` | tcltest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `crossings/` | the configuration of the corner crossings, which adds five corners to the sign-off one |
+| `doc/` | design review table, design notes and the corner crossings |
 
 The benches are `ac` (64 states by `alter`, .op and .ac), `func` (eight codes registered on CLK with the logic co-simulated in Icarus through d_cosim), `wake` (EN rising at 20 ns, 400 ns), `pd` (1 us of power-down with the logic as the kit's cells of its synthesised netlist), `p1db`, `step` (code steps 10 to 11 and 15 to 16), `frontend` (bias, buffer and filter into the array's gate load) and `stab` (each local loop of the bias opened at one gate, with the buffer, the filter and the array's gates as its load). Signals and clocks enter through a real source impedance with real edges, and the output drives a copy of the next stage's input on its own supply.
 
