@@ -25,3 +25,27 @@ The plan gave the coupling and filter -6.0 dB. With 31 gm gates and 50 fF of wir
 ## Make-before-break failed at ss on lightly loaded lines
 
 The first `step` run at ss (`signoff run`, row `switch_source`) found the switch sources of bits I1 and Q2 falling to 0.40 V, 180 ps after the code step 10 to 11. At ss a switch's source sits only about 0.98 V below its gate (0.73 V when settled), so it follows whichever of the cell's gates is higher, and any dip of that gate shows up one for one. The drivers' DUM output took its pull-down straight from M, one gate delay ahead of POS, and a line of two or four cells falls fast even through a weak pull-down. A first fix, with every pull-down gate two inverters behind its pull-up gate, only raised the dip to 0.52 V: bit I3's DUM line still started to fall 50 ps after POS started to rise. Each pull-down gate now comes through two inverters with L = 1 um on their slow side, so it rises about 0.7 ns late at ss and falls at once. The rising line is then at full level before the falling one moves, and the lowest switch source over both steps is the settled level: 0.66 V at ss, 0.75 V at tt and 0.87 V at ff (`signoff sim signoff/vecmod.toml step`).
+
+## Filter and load resistors at widths the layout generator cannot draw
+
+Magic's res_high_po generator draws only the kit's widths of 0.35, 0.69, 1.41, 2.85 and 5.73 um and clamps any other, which would have left the 4 um filter resistors at 241 instead of 350 ohm. Every res_high_po of every block was re-sized from the kit model (325 ohm/sq in the body, a head of 346 ohm um over the width) to the same value at a kit width, as one instance: the filter's eight resistors from 4 x 3.036 um to 5.73 x 4.89 um, RG to 1.41 x 7.49 um, the buffer's loads to 5.73 x 1.93 um and its bias resistors to 0.69 x 11.71 um, RL to 5.73 x 2.24 um, RD to 2.85 x 3.92 um, and the bias block's resistors to 0.69 um wide. The wider filter resistors carry more parasitic capacitance, and the front end's gain into the array fell by 0.05 dB. The image ratio stayed at 1.28% at tt, 1.26% at ss and 85 C, and 1.05% at ff and -40 C (`signoff sim signoff/vecmod.toml frontend --corner ss --at temp=85 --samples 0` and the like, on the schematic).
+
+## The 64-state run solved every operating point twice
+
+Each state ran an `op` for its DC figures and then an `.ac`, which solves the operating point again. With `.options keepopinfo` the `.ac` keeps its own operating point as a plot, and the deck writes that one. The run at tt fell from 80 s to 44 s (`signoff sim signoff/vecmod.toml ac --corner tt --samples 0`, alone on a core, on the schematic). The 168 frequency points cost about 0.1 s of a state's 1 s, and three single-frequency analyses would each solve the operating point again (2.1 s a state in a trial of eight states), so the deck keeps one linear sweep, the shortest that holds all three channel frequencies.
+
+## Transients longer than their figures need
+
+`func` registered a code every two clock cycles and ran 330 ns, and `wake` ran to 400 ns for a settled reference over 300 to 400 ns. On the schematic at tt the output after wake-up is within 0.002 dB and 0.01 degree of that reference from 120 ns on, so `wake` now stops at 240 ns with its reference over 180 to 240 ns (t_wake 44.67 ns and 17.89 mW, unchanged). `func` registers a code on every cycle and fits 12 ns windows after 6 ns of settling, over 170 ns; its largest step error moved from 1.016 to 1.024 degrees. The runs at tt took 77 s and 63 s instead of 127 s and 117 s (`signoff sim ... --corner tt --samples 0`, on the schematic).
+
+## The first drawing of the core loaded the summing nodes with 400 fF
+
+The first drawing placed the cells in eight rows of eight, with the summing lines and every steering line running the full length of each row. Extracted, SUMP and SUMN carried 385 and 428 fF and TAP 401 fF, against 110 fF estimated, each filter output 96 fF against 50 fF, and each steering line 160 to 230 fF. With RL at 200 ohm the summing nodes' pole fell near 2 GHz, and the average gain at tt dropped from -1.14 dB on the schematic to -5.97 dB. The steering lines also coupled 18 fF into each filter output and 34 fF into VCAS, and the step on VG over a code step grew from 0.08 to 3.7 mV (`ac` and `step` at tt, `--samples 0`, with that drawing's layout key). The drawing that stands has four rows of sixteen cells, the output trunks on metal4 with a VSS line between the I and Q trunks, and a grounded metal3 patch wherever a trunk crosses other lines. Extracted, the summing lines carry 142 fF, TAP 119 fF and each filter output 56.8 fF, the average gain at tt is -3.03 dB and the VG step 0.23 mV.
+
+## The step bench lost its probes in the extracted core
+
+LVS pairs the cells of one bit with each other in any order, so the extracted netlist kept the schematic's names only for the single cell of bit 0, and the `step` bench found none of the other switch sources. The layout script now labels the switch sources of the first cell of each bit in the top cell (`xcI1_0_CP` and so on), which the extracted netlist gives as `xci1_0_cp`. The sign-off tool passes a deck's probe names unchanged, so `step` saves both the schematic's and the extracted names, and its post-script counts the 20 it needs.
+
+## The core's bench failed on the blocks around the core
+
+The configuration of the drawn core listed the buffer, bias, summing stage and drivers as cells without a layout, so that its `core` bench could hold the whole signal path, and the sign-off tool failed both core rows because those blocks had no layout. They are now fixtures of the bench: `benches/fixtures.tcl` wraps their xschem netlists as subcircuits, and the core's own deck includes them. The rows are judged on the extracted core alone.
