@@ -20,11 +20,17 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # benches written from the decoder's table
-benches: build/benches/ac.sp
+benches: build/benches/ac.sp build/benches/gm.sp
 
 build/benches/ac.sp: benches/ac_gen.tcl benches/decode_table.tcl build/ctrl/decode_table.txt
 	@mkdir -p $(@D)
 	tclsh benches/ac_gen.tcl build/ctrl/decode_table.txt $@
+
+build/benches/gm.sp: benches/gm_gen.tcl benches/decode_table.tcl build/ctrl/decode_table.txt \
+		spice/vecmod.spice spice/vm_core.spice
+	@mkdir -p $(@D)
+	tclsh benches/gm_gen.tcl build/ctrl/decode_table.txt $@.partial
+	mv $@.partial $@
 
 # the 64-state .ac run at the typical corner, with its state table
 ac: all

@@ -84,5 +84,34 @@ test bench-2.2 {the ac deck holds 64 states, each one .ac that keeps its own ope
         [expr {$order eq $expected}]
 } -result {64 0 64 1 1}
 
+# The gm deck opens vm_core in place: 62 cells under vm_core's names, every
+# other element of vecmod as it stands, and code 9's steering bits.
+test bench-3.1 {the gm deck holds vecmod with the core opened, at code 9} -body {
+    set deck [file join $scratch gm.sp]
+    exec tclsh [file join $root benches gm_gen.tcl] [file join $scratch table.txt] $deck
+    set file [open $deck]
+    set text [read $file]
+    close $file
+    set file [open [file join $root spice vm_core.spice]]
+    set core [read $file]
+    close $file
+    set names [regexp -all -inline -line {^xc[IQ]\d+_\d+} $core]
+    set placed [regexp -all -inline -line {^xc[IQ]\d+_\d+(?= ip in | qp qn )} $text]
+    set drives [regexp -all -inline -line {^v[ms][iq]\d? \S+ 0 \{vdd\}$} $text]
+    list [llength $names] [expr {$placed eq $names}] [regexp -all -line {^xppf bp bn ip in qp qn vg } $text] \
+        [regexp -all -nocase -line {^x.* (vm_core|vecmod)$} $text] [regexp -all -line {^save @m\.xc[iq]\S+\[id\]$} $text] \
+        [lmap line $drives {lindex $line 0}]
+} -result {62 1 1 0 124 {vmi2 vmi4 vmq3 vmq4}}
+
+test bench-3.2 {the gm deck keeps every wire load of vecmod} -body {
+    set file [open [file join $root spice vecmod.spice]]
+    set top [read $file]
+    close $file
+    set file [open [file join $scratch gm.sp]]
+    set text [read $file]
+    close $file
+    list [regexp -all -line {^c[wi]\w+ \w+ VSS \d+f$} $top] [regexp -all -line {^c[wi]\w+ \w+ 0 \d+f$} $text]
+} -result {80 80}
+
 file delete -force $scratch
 cleanupTests

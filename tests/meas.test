@@ -98,6 +98,58 @@ test helpers-1.10 {spread in percent of the mean, outlier first and last} -body 
         [vmmeas::spread_pct {10 10 10 13}]
 } -match approx -result {10 1e-12 20.930232558 1e-8 20.930232558 1e-8}
 
+# Statistics
+
+test statistics-1.1 {sigma takes n - 1} -body {
+    vmmeas::sigma {2 4 4 4 5 5 7 9}
+} -match approx -result {2.1380899353 1e-9}
+
+test statistics-1.2 {extremes, mean and sigma, high value first and last} -body {
+    set first [vmmeas::statistics {40 30 30 20}]
+    set last [vmmeas::statistics {20 30 30 40}]
+    concat {*}[lmap key {count min max mean sigma sigma_pct} {
+        list [dict get $first $key] [dict get $last $key]
+    }]
+} -match approx -result {
+    4 0 4 0 20 0 20 0 40 0 40 0 30 0 30 0
+    8.1649658093 1e-9 8.1649658093 1e-9 27.2165526976 1e-9 27.2165526976 1e-9
+}
+
+test statistics-1.3 {sigma in percent does not scale, sigma does} -body {
+    set one [vmmeas::statistics {10 12 14}]
+    set two [vmmeas::statistics {20 24 28}]
+    list [dict get $one sigma] [dict get $two sigma] [dict get $one sigma_pct] [dict get $two sigma_pct]
+} -match approx -result {2 1e-12 4 1e-12 16.666666667 1e-8 16.666666667 1e-8}
+
+test statistics-1.4 {a negative mean gives a positive percentage} -body {
+    dict get [vmmeas::statistics {-10 -12 -14}] sigma_pct
+} -match approx -result {16.666666667 1e-8}
+
+test statistics-1.5 {one value has no sigma} -body {
+    vmmeas::statistics {30}
+} -returnCodes error -result {sigma: 1 values, at least 2 are needed}
+
+test statistics-1.6 {a garbled value fails} -body {
+    vmmeas::statistics {30 3O 31}
+} -returnCodes error -result {sigma: '3O' is not a finite number}
+
+test statistics-1.7 {nan fails} -body {
+    vmmeas::sigma {30 nan 31}
+} -returnCodes error -result {sigma: 'nan' is not a finite number}
+
+test statistics-1.8 {a zero mean has no percentage} -body {
+    vmmeas::statistics {-1 1}
+} -returnCodes error -match glob -result {statistics: the mean is zero*}
+
+test statistics-1.9 {values strictly above a limit are counted} -body {
+    list [vmmeas::count_above {4.5 1 4.0 2.6 2.5} 4.0] [vmmeas::count_above {4.5 1 4.0 2.6 2.5} 2.5] \
+        [vmmeas::count_above {1 2} 4.0]
+} -result {1 3 0}
+
+test statistics-1.10 {a garbled value or limit fails the count} -body {
+    list [catch {vmmeas::count_above {1 x 3} 2.5}] [catch {vmmeas::count_above {1 2 3} {}}]
+} -result {1 1}
+
 # Phase and gain errors
 
 test states-2.1 {known errors come back with the offset removed} -body {

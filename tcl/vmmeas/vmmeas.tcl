@@ -2,6 +2,7 @@
 
 namespace eval ::vmmeas {
     namespace export wrap mean rms db circular_mean difference spread_pct \
+        sigma statistics count_above \
         read_raw plots_named bench_plots vector scale frequency_index ac_response \
         sine_fit wake_time phase_errors rms_errors step_error_max worst image_pct
     variable home [file dirname [file normalize [info script]]]
@@ -80,6 +81,57 @@ proc ::vmmeas::spread_pct {values} {
         set largest [expr {max($largest, abs($value - $average))}]
     }
     return [expr {100.0 * $largest / abs($average)}]
+}
+
+# Every value a finite number, or an error that names the caller
+proc ::vmmeas::finite {values caller} {
+    foreach value $values {
+        if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} small] || !$small} {
+            error "$caller: '$value' is not a finite number"
+        }
+    }
+}
+
+# Sample standard deviation, with n - 1 in the denominator
+proc ::vmmeas::sigma {values} {
+    if {[llength $values] < 2} {
+        error "sigma: [llength $values] values, at least 2 are needed"
+    }
+    finite $values sigma
+    set average [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $average) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
+# Count, extremes, mean, sigma and sigma in percent of the mean
+proc ::vmmeas::statistics {values} {
+    set spread [sigma $values]
+    set average [mean $values]
+    if {$average == 0.0} {
+        error "statistics: the mean is zero, so sigma has no percentage"
+    }
+    dict create \
+        count [llength $values] \
+        min [tcl::mathfunc::min {*}$values] \
+        max [tcl::mathfunc::max {*}$values] \
+        mean $average \
+        sigma $spread \
+        sigma_pct [expr {100.0 * $spread / abs($average)}]
+}
+
+# How many values lie strictly above a limit, as a row with that max would fail them
+proc ::vmmeas::count_above {values limit} {
+    finite [concat $values [list $limit]] count_above
+    set count 0
+    foreach value $values {
+        if {$value > $limit} {
+            incr count
+        }
+    }
+    return $count
 }
 
 apply {{home} {

@@ -46,6 +46,10 @@ All procedures are in the namespace `::vmmeas`. Angles are in degrees and wrappe
 | `worst pairs ?largest\|smallest?` | dict `value`, `label` of the worst of `label value` pairs |
 | `wrap degrees`, `mean values`, `rms values`, `db ratio` | numbers (`db` is 20 log10 of the magnitude) |
 | `circular_mean degrees`, `difference a b`, `spread_pct values` | number, list, largest deviation from the mean in percent of the mean |
+| `sigma values` | sample standard deviation (n - 1), at least two values |
+| `statistics values` | dict `count`, `min`, `max`, `mean`, `sigma`, `sigma_pct` (sigma in percent of the mean's magnitude) |
+| `count_above values limit` | how many values lie strictly above the limit, as a row with that max fails them |
+| `finite values caller` | nothing, or an error naming the caller and the first value that is not a finite number |
 
 ## Sine fit
 
