@@ -2,7 +2,7 @@
 
 namespace eval ::vmmeas {
     namespace export wrap mean rms db circular_mean difference spread_pct \
-        sigma statistics count_above \
+        sigma statistics count_above correlation read_figures read_values \
         read_raw plots_named bench_plots vector scale frequency_index ac_response \
         sine_fit wake_time phase_errors rms_errors step_error_max worst image_pct
     variable home [file dirname [file normalize [info script]]]
@@ -134,8 +134,33 @@ proc ::vmmeas::count_above {values limit} {
     return $count
 }
 
+# Pearson correlation of two equally long lists
+proc ::vmmeas::correlation {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "correlation: [llength $xs] against [llength $ys] values"
+    }
+    if {[llength $xs] < 3} {
+        error "correlation: [llength $xs] pairs, at least 3 are needed"
+    }
+    finite [concat $xs $ys] correlation
+    set xMean [mean $xs]
+    set yMean [mean $ys]
+    set xy 0.0
+    set xx 0.0
+    set yy 0.0
+    foreach x $xs y $ys {
+        set xy [expr {$xy + ($x - $xMean) * ($y - $yMean)}]
+        set xx [expr {$xx + ($x - $xMean) ** 2}]
+        set yy [expr {$yy + ($y - $yMean) ** 2}]
+    }
+    if {$xx == 0.0 || $yy == 0.0} {
+        error "correlation: a list that does not vary"
+    }
+    return [expr {$xy / sqrt($xx * $yy)}]
+}
+
 apply {{home} {
-    foreach part {raw fit states} {
+    foreach part {raw fit states figures} {
         source [file join $home $part.tcl]
     }
 }} $::vmmeas::home

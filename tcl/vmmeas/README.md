@@ -49,6 +49,9 @@ All procedures are in the namespace `::vmmeas`. Angles are in degrees and wrappe
 | `sigma values` | sample standard deviation (n - 1), at least two values |
 | `statistics values` | dict `count`, `min`, `max`, `mean`, `sigma`, `sigma_pct` (sigma in percent of the mean's magnitude) |
 | `count_above values limit` | how many values lie strictly above the limit, as a row with that max fails them |
+| `correlation xs ys` | Pearson correlation of two equally long lists of at least three values |
+| `read_figures path` | dict of the `name = number` lines of a post-script's log, failing on a garbled or repeated figure or on none |
+| `read_values path` | the rows of the sign-off tool's `values.csv`, each a dict `row`, `where`, `value`, `unit`, `netlist` |
 | `finite values caller` | nothing, or an error naming the caller and the first value that is not a finite number |
 
 ## Sine fit
