@@ -49,8 +49,10 @@ set acNames {rms_phase_err_deg rms_gain_err_db avg_gain_db tap_min_v idd_spread_
 set gmNames {gm_current_mean_ua gm_current_sigma_pct gm_current_min_ua gm_current_max_ua gm_sigma_pct
     replica_current_ua iref_ua}
 
+# Nominal gm runs are not read: a run with samples makes them only while gm has
+# a row without samples.
 foreach corner $corners {
-    set nominal($corner) [concat [figures ac $corner $acNames] [figures gm $corner $gmNames]]
+    set nominal($corner) [figures ac $corner $acNames]
     foreach name [concat $acNames $gmNames] {
         set data($corner,$name) {}
     }
@@ -89,24 +91,32 @@ proc worst {values} {
     vmmeas::worst $pairs
 }
 
-proc nominal {corner name} {
-    lindex $::nominal($corner) [lsearch [concat $::acNames $::gmNames] $name]
+# Mismatch adds its own error in quadrature to the nominal one, on average
+# over the samples. A mean square below the nominal one reads as zero.
+proc mismatch_part {values nominal} {
+    set square [vmmeas::rms $values]
+    expr {sqrt(max(0.0, $square * $square - $nominal * $nominal))}
 }
 
-puts "Runs in $spec: $samples fixed-seed samples a corner (seeds 1 to $samples) and one nominal run,\
+proc nominal {corner name} {
+    lindex $::nominal($corner) [lsearch $::acNames $name]
+}
+
+puts "Runs in $spec: $samples fixed-seed samples a corner (seeds 1 to $samples) and a nominal ac run,\
     on the [lindex $netlists 0]."
 puts ""
 puts "### RMS phase error (deg), worst of the three channel frequencies"
 puts ""
-puts "| Corner | Nominal | Mean | Sigma | Worst | Worst sample | Above $phaseStretch | Above $phaseLimit |"
-puts "|---|---|---|---|---|---|---|---|"
+puts "| Corner | Nominal | Mean | Sigma | Worst | Worst sample | Above $phaseStretch | Above $phaseLimit | Mismatch part |"
+puts "|---|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
     set values $data($corner,rms_phase_err_deg)
     set statistics [vmmeas::statistics $values]
     set high [worst $values]
     puts "| $corner | [fixed 3 [nominal $corner rms_phase_err_deg]] | [fixed 3 [dict get $statistics mean]] |\
         [fixed 3 [dict get $statistics sigma]] | [fixed 3 [dict get $high value]] | [dict get $high label] |\
-        [vmmeas::count_above $values $phaseStretch] | [vmmeas::count_above $values $phaseLimit] |"
+        [vmmeas::count_above $values $phaseStretch] | [vmmeas::count_above $values $phaseLimit] |\
+        [fixed 3 [mismatch_part $values [nominal $corner rms_phase_err_deg]]] |"
 }
 
 puts ""
@@ -126,17 +136,17 @@ foreach corner $corners {
 puts ""
 puts "### gm device currents at code 9"
 puts ""
-puts "| Corner | Nominal mean (uA) | Mean of the sample means (uA) | Sample mean, sigma between samples (%) |\
+puts "| Corner | Mean of the sample means (uA) | Sample mean, sigma between samples (%) |\
     Sample means, lowest to highest (uA) | Current sigma within a sample, mean (%) | Lowest to highest (%) |\
     gm sigma within a sample, mean (%) | Lowest and highest device (uA) |"
-puts "|---|---|---|---|---|---|---|---|---|"
+puts "|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
     set means [vmmeas::statistics $data($corner,gm_current_mean_ua)]
     set within [vmmeas::statistics $data($corner,gm_current_sigma_pct)]
     set gm [vmmeas::statistics $data($corner,gm_sigma_pct)]
     set lowest [tcl::mathfunc::min {*}$data($corner,gm_current_min_ua)]
     set highest [tcl::mathfunc::max {*}$data($corner,gm_current_max_ua)]
-    puts "| $corner | [fixed 2 [nominal $corner gm_current_mean_ua]] | [fixed 2 [dict get $means mean]] |\
+    puts "| $corner | [fixed 2 [dict get $means mean]] |\
         [fixed 1 [dict get $means sigma_pct]] | [fixed 1 [dict get $means min]] to [fixed 1 [dict get $means max]] |\
         [fixed 1 [dict get $within mean]] | [fixed 1 [dict get $within min]] to [fixed 1 [dict get $within max]] |\
         [fixed 1 [dict get $gm mean]] | [fixed 1 $lowest], [fixed 1 $highest] |"
@@ -178,11 +188,15 @@ puts ""
 puts "### Correlation over the samples"
 puts ""
 puts "| Corner | Phase error with the gm sigma within a sample | Average gain with the cells' mean current |\
-    Lowest centre tap with the cells' mean current |"
-puts "|---|---|---|---|"
+    Lowest centre tap with the cells' mean current | Lowest centre tap per percent of the mean current (mV) |"
+puts "|---|---|---|---|---|"
 foreach corner $corners {
+    set means $data($corner,gm_current_mean_ua)
+    set taps $data($corner,tap_min_v)
+    set tapCorrelation [vmmeas::correlation $taps $means]
+    set slope [expr {$tapCorrelation * [vmmeas::sigma $taps] / [vmmeas::sigma $means] * [vmmeas::mean $means] * 10.0}]
     puts "| $corner |\
         [fixed 2 [vmmeas::correlation $data($corner,rms_phase_err_deg) $data($corner,gm_sigma_pct)]] |\
-        [fixed 2 [vmmeas::correlation $data($corner,avg_gain_db) $data($corner,gm_current_mean_ua)]] |\
-        [fixed 2 [vmmeas::correlation $data($corner,tap_min_v) $data($corner,gm_current_mean_ua)]] |"
+        [fixed 2 [vmmeas::correlation $data($corner,avg_gain_db) $means]] | [fixed 2 $tapCorrelation] |\
+        [fixed 1 $slope] |"
 }

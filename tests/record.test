@@ -46,14 +46,13 @@ proc gm_log {mean within low high gmsigma replica iref} {
         \nreplica_current_ua = $replica\niref_ua = $iref\n"
 }
 
-# A spec folder as the sign-off tool leaves it, with one nominal run a corner
+# A spec folder as the sign-off tool leaves it, with a nominal ac run a corner
 proc tree {name {netlists {schematic schematic}}} {
     set spec [file join $::scratch $name spec]
     set csv "row,where,value,unit,netlist\n"
     foreach {corner figures} $::runs netlist $netlists {
         dict with figures {}
         spill [file join $spec ac $corner post.log] [ac_log 0.6 0.1 -1.1 0.83 0.1 1.2 1.29]
-        spill [file join $spec gm $corner post.log] [gm_log 31.886 0.08 31.8 31.9 0.06 31.8 49.4]
         for {set k 0} {$k < 3} {incr k} {
             set folder ${corner}_sample_[expr {$k + 1}]
             spill [file join $spec ac $folder post.log] [ac_log [lindex $phase $k] [lindex $gain $k] \
@@ -93,10 +92,10 @@ test record-1.1 {the record runs} -body {
     list $code [string match "*3 fixed-seed samples a corner*on the schematic.*" $output]
 } -result {0 1}
 
-# mean 2.7, sigma sqrt(6.14 / 2)
+# mean 2.7, sigma sqrt(6.14 / 2), and sqrt(28.01 / 3 - 0.36) from mismatch
 test record-1.2 {phase error: mean, sigma, worst sample and counts over 2.5 and 4.0} -body {
     list [row $output "RMS phase error" tt] [row $output "RMS phase error" ss]
-} -result {{tt 0.600 2.700 1.752 4.500 2 2 1} {ss 0.600 2.700 1.752 4.500 3 2 1}}
+} -result {{tt 0.600 2.700 1.752 4.500 2 2 1 2.996} {ss 0.600 2.700 1.752 4.500 3 2 1 2.996}}
 
 test record-1.3 {gain error: worst sample and count over 1.0} -body {
     list [row $output "RMS gain error" tt] [row $output "RMS gain error" ss]
@@ -104,7 +103,7 @@ test record-1.3 {gain error: worst sample and count over 1.0} -body {
 
 test record-1.4 {gm currents: sample means, spread within a sample, extremes} -body {
     row $output "gm device currents" tt
-} -result {tt 31.89 30.00 10.0 {27.0 to 33.0} 11.0 {10.0 to 12.0} 7.0 {20.0, 40.0}}
+} -result {tt 30.00 10.0 {27.0 to 33.0} 11.0 {10.0 to 12.0} 7.0 {20.0, 40.0}}
 
 test record-1.5 {factors of the mean} -body {
     row $output "factors of the cells' mean" ss
@@ -114,9 +113,10 @@ test record-1.6 {lowest centre tap, last then first} -body {
     list [lrange [row $output "Other figures" tt] 1 end] [lrange [row $output "Other figures" ss] 1 end]
 } -result {{{-1.00 to 1.00} 0.700 3 0.300 9.00 1.300} {{-1.00 to 1.00} 0.700 1 0.300 9.00 1.300}}
 
-test record-1.7 {correlations of known sign} -body {
+# the tap falls 0.1 V for 3 uA of 30 uA, so 10 mV for each percent
+test record-1.7 {correlations of known sign, and the tap's slope} -body {
     row $output "Correlation" tt
-} -result {tt 0.54 1.00 -1.00}
+} -result {tt 0.54 1.00 -1.00 -10.0}
 
 test record-2.1 {a missing sample fails} -body {
     set spec [tree missing]
@@ -138,8 +138,8 @@ test record-2.2 {a garbled figure fails} -body {
 
 test record-2.3 {a missing figure fails} -body {
     set spec [tree short]
-    set path [file join $spec gm tt post.log]
-    spill $path [string map {"iref_ua" "iref"} [gm_log 31.886 0.08 31.8 31.9 0.06 31.8 49.4]]
+    set path [file join $spec gm tt_sample_2 post.log]
+    spill $path [string map {"iref_ua" "iref"} [gm_log 30 12 22 40 8 30 50]]
     lassign [record $spec] code output
     list $code [string match "*no iref_ua*" $output]
 } -result {1 1}

@@ -67,7 +67,7 @@ On a fresh machine, these two commands do all the set-up (the Debian packages th
 | `.ci/run ac` | the main job: the 64-state .ac run at tt, which prints the state table (gain, phase, errors, supply current, output DC, gm currents) and the figures |
 | `.ci/run` | the tests: it calls `make check`, which builds everything from source, runs the tcltest tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
 
-Once set up, `make ac` and `make check` do the same. `make all` builds the xschem netlists, the Icarus image of the logic, the decoder's table, the synthesised cell netlist and the generated `ac` deck under `build/`. A single bench at one corner runs with `signoff sim signoff/vecmod.toml BENCH --corner tt --samples 0`.
+Once set up, `make ac` and `make check` do the same. `make all` builds the xschem netlists, the Icarus image of the logic, the decoder's table, the synthesised cell netlist and the generated `ac` and `gm` decks under `build/`. A single bench at one corner runs with `signoff sim signoff/vecmod.toml BENCH --corner tt --samples 0`. `make mc`, which is not part of CI, runs `ac` and `gm` with 30 fixed-seed mismatch samples at each corner (about 25 minutes on three cores) and prints the tables of `doc/mismatch.md`.
 
 ## Contents
 
@@ -77,12 +77,12 @@ Once set up, `make ac` and `make check` do the same. `make all` builds the xsche
 | `spice/` | the levels above: `vm_array` (62 cells and 10 drivers) and `vecmod` (the five blocks and the wire loads) |
 | `rtl/` | `vm_ctrl`: clock gate, decoder input hold, decoder and steering register |
 | `benches/` | ngspice decks, the Tcl generator of the `ac` deck, post-scripts, and the bench's source and load parts |
-| `tcl/` | the measurement package `vmmeas`, synthesis and netlist conversion scripts |
+| `tcl/` | the measurement package `vmmeas`, synthesis and netlist conversion scripts, and the mismatch record's tables |
 | `tests/` | tcltest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and the mismatch record |
 
-The benches are `ac` (64 states by `alter`, .op and .ac), `func` (eight codes registered on CLK with the logic co-simulated in Icarus through d_cosim), `wake` (EN rising at 20 ns, 400 ns), `pd` (1 us of power-down with the logic as the kit's cells of its synthesised netlist), `p1db`, `step` (code steps 10 to 11 and 15 to 16) and `frontend` (bias, buffer and filter into the array's gate load). Signals and clocks enter through a real source impedance with real edges, and the output drives a copy of the next stage's input on its own supply.
+The benches are `ac` (64 states by `alter`, .op and .ac), `func` (eight codes registered on CLK with the logic co-simulated in Icarus through d_cosim), `wake` (EN rising at 20 ns, 400 ns), `pd` (1 us of power-down with the logic as the kit's cells of its synthesised netlist), `p1db`, `step` (code steps 10 to 11 and 15 to 16), `frontend` (bias, buffer and filter into the array's gate load) and `gm` (an .op at code 9 of every gm device's current, with the core opened in place so that it stays on the schematic after the core is extracted). Signals and clocks enter through a real source impedance with real edges, and the output drives a copy of the next stage's input on its own supply.
 
 ## References
 
