@@ -44,7 +44,7 @@ First review
      - A diode-connected VG replica runs at another drain voltage than the gm devices, so the cells run 12 to 35% under their current.
      - medium
      - The replica has its own cascode on VCAS.
-     - ``gm``, an .op at code 9 with the core opened in place, so that it stays on the schematic once the core is extracted, prints every gm device's current and the replica's (own row ``gm_follows_replica``, the cells' mean within 5% of the replica, nominal at every corner). In ``signoff sim signoff/vecmod.toml gm --corner tt,ss,ff --samples 0`` the cells' mean is 31.89 uA at tt, 28.66 uA at ss and 35.22 uA at ff, within 1.9% of the replica, and a copy of ``vm_bias`` with the replica diode-connected and uncascoded reads 20 to 28% under it. The mirror runs 6% high at tt and 17% high at ff, which the gain rows absorb. With mismatch the replica is a single unit device and moves the cells' mean by about 11% between samples (``doc/mismatch.md``).
+     - ``gm``, an .op at code 9 with the core opened in place, so that it stays on the schematic once the core is extracted, prints every gm device's current and the replica's (own row ``gm_follows_replica``, the cells' mean within 5% of the replica, nominal at every corner). In ``signoff sim signoff/vecmod.toml gm --corner tt,ss,ff --samples 0`` the cells' mean is 31.89 uA at tt, 28.66 uA at ss and 35.22 uA at ff, within 1.9% of the replica, and a copy of ``vm_bias`` with the replica diode-connected and uncascoded reads 20 to 28% under it. The mirror runs 6% high at tt and 17% high at ff, which the gain rows absorb. With mismatch the replica is a single unit device and moves the cells' mean by about 11% between samples, as the mismatch record explains.
    * - DR-7
      - A 600 ns wake-up transient takes about 10 minutes a corner.
      - low

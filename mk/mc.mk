@@ -11,7 +11,7 @@ mc: all
 	signoff sim signoff/vecmod.toml ac gm --samples $(MC_SAMPLES) --corner $(MC_CORNER_LIST) -j 3 --out $(MC_OUT)
 	$(MAKE) --no-print-directory mc-record
 
-# tables for doc/mismatch.md from the runs' own figures
+# tables of the mismatch record, from the runs' own figures
 mc-record:
 	tclsh tcl/mc_record.tcl $(MC_OUT)/spec $(MC_SAMPLES) $(MC_CORNERS) > build/mc_record.md.partial
 	mv build/mc_record.md.partial build/mc_record.md

@@ -45,7 +45,7 @@ proc figures {bench folder names} {
     }
 }
 
-set acNames {rms_phase_err_deg rms_gain_err_db avg_gain_db tap_min_v idd_spread_pct outp_dc_spread_mv image_pct}
+set acNames {rms_phase_err_deg rms_gain_err_db avg_gain_db tap_min_v idd_ma idd_spread_pct outp_dc_spread_mv image_pct}
 set gmNames {gm_current_mean_ua gm_current_sigma_pct gm_current_min_ua gm_current_max_ua gm_sigma_pct
     replica_current_ua iref_ua}
 
@@ -169,8 +169,9 @@ puts ""
 puts "### Other figures of the ac runs over the samples"
 puts ""
 puts "| Corner | Average gain, lowest to highest (dB) | Lowest centre tap (V) | Its sample |\
-    Largest supply current spread (%) | Largest output DC spread (mV) | Largest image ratio (%) |"
-puts "|---|---|---|---|---|---|---|"
+    Supply current, lowest to highest (mA) | Largest supply current spread (%) | Largest output DC spread (mV) |\
+    Largest image ratio (%) |"
+puts "|---|---|---|---|---|---|---|---|"
 foreach corner $corners {
     set gains $data($corner,avg_gain_db)
     vmmeas::finite $gains avg_gain_db
@@ -179,7 +180,9 @@ foreach corner $corners {
     foreach value $data($corner,tap_min_v) { lappend pairs [incr sample] $value }
     set tap [vmmeas::worst $pairs smallest]
     puts "| $corner | [fixed 2 [tcl::mathfunc::min {*}$gains]] to [fixed 2 [tcl::mathfunc::max {*}$gains]] | [fixed 3 [dict get $tap value]] |\
-        [dict get $tap label] | [fixed 3 [tcl::mathfunc::max {*}$data($corner,idd_spread_pct)]] |\
+        [dict get $tap label] | [fixed 2 [tcl::mathfunc::min {*}$data($corner,idd_ma)]] to\
+        [fixed 2 [tcl::mathfunc::max {*}$data($corner,idd_ma)]] |\
+        [fixed 3 [tcl::mathfunc::max {*}$data($corner,idd_spread_pct)]] |\
         [fixed 2 [tcl::mathfunc::max {*}$data($corner,outp_dc_spread_mv)]] |\
         [fixed 3 [tcl::mathfunc::max {*}$data($corner,image_pct)]] |"
 }

@@ -27,17 +27,20 @@ set runs {
         phase {1.0 4.5 2.6} gain {0.1 1.2 0.3} avg {-1 0 1} tap {0.9 0.8 0.7}
         mean {27 30 33} within {10 12 11} gmsigma {7 8 6} low {20 22 25} high {36 40 38}
         replica {30 30 30} iref {49 50 51} idd {0.1 0.3 0.2} outp {1 9 3} image {1.2 1.3 1.25}
+        supply {9.5 10.5 10.0}
     }
     ss {
         phase {2.6 1.0 4.5} gain {0.3 0.1 1.2} avg {1 0 -1} tap {0.7 0.8 0.9}
         mean {33 30 27} within {11 10 12} gmsigma {6 7 8} low {25 22 20} high {38 36 40}
         replica {30 30 30} iref {51 50 49} idd {0.2 0.1 0.3} outp {3 1 9} image {1.25 1.2 1.3}
+        supply {10.5 9.5 10.0}
     }
 }
 
-proc ac_log {phase gain avg tap idd outp image} {
+proc ac_log {phase gain avg tap supply idd outp image} {
     return "code  gain_dB phase_deg\n   0   -1.206     39.23\nrms_phase_err_deg = $phase\nrms_gain_err_db = $gain\
-        \navg_gain_db = $avg\ntap_min_v = $tap\nidd_spread_pct = $idd\noutp_dc_spread_mv = $outp\nimage_pct = $image\n"
+        \navg_gain_db = $avg\ntap_min_v = $tap\nidd_ma = $supply\nidd_spread_pct = $idd\noutp_dc_spread_mv = $outp\
+        \nimage_pct = $image\n"
 }
 
 proc gm_log {mean within low high gmsigma replica iref} {
@@ -52,11 +55,12 @@ proc tree {name {netlists {schematic schematic}}} {
     set csv "row,where,value,unit,netlist\n"
     foreach {corner figures} $::runs netlist $netlists {
         dict with figures {}
-        spill [file join $spec ac $corner post.log] [ac_log 0.6 0.1 -1.1 0.83 0.1 1.2 1.29]
+        spill [file join $spec ac $corner post.log] [ac_log 0.6 0.1 -1.1 0.83 9.9 0.1 1.2 1.29]
         for {set k 0} {$k < 3} {incr k} {
             set folder ${corner}_sample_[expr {$k + 1}]
             spill [file join $spec ac $folder post.log] [ac_log [lindex $phase $k] [lindex $gain $k] \
-                [lindex $avg $k] [lindex $tap $k] [lindex $idd $k] [lindex $outp $k] [lindex $image $k]]
+                [lindex $avg $k] [lindex $tap $k] [lindex $supply $k] [lindex $idd $k] [lindex $outp $k] \
+                [lindex $image $k]]
             spill [file join $spec gm $folder post.log] [gm_log [lindex $mean $k] [lindex $within $k] \
                 [lindex $low $k] [lindex $high $k] [lindex $gmsigma $k] [lindex $replica $k] [lindex $iref $k]]
             append csv "rms_phase_err,$corner sample [expr {$k + 1}],[lindex $phase $k],deg,$netlist\n"
@@ -111,7 +115,7 @@ test record-1.5 {factors of the mean} -body {
 
 test record-1.6 {lowest centre tap, last then first} -body {
     list [lrange [row $output "Other figures" tt] 1 end] [lrange [row $output "Other figures" ss] 1 end]
-} -result {{{-1.00 to 1.00} 0.700 3 0.300 9.00 1.300} {{-1.00 to 1.00} 0.700 1 0.300 9.00 1.300}}
+} -result {{{-1.00 to 1.00} 0.700 3 {9.50 to 10.50} 0.300 9.00 1.300} {{-1.00 to 1.00} 0.700 1 {9.50 to 10.50} 0.300 9.00 1.300}}
 
 # the tap falls 0.1 V for 3 uA of 30 uA, so 10 mV for each percent
 test record-1.7 {correlations of known sign, and the tap's slope} -body {

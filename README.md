@@ -67,7 +67,7 @@ On a fresh machine, these two commands do all the set-up (the Debian packages th
 | `.ci/run ac` | the main job: the 64-state .ac run at tt, which prints the state table (gain, phase, errors, supply current, output DC, gm currents) and the figures |
 | `.ci/run` | the tests: it calls `make check`, which builds everything from source, runs the tcltest tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
 
-Once set up, `make ac` and `make check` do the same. `make all` builds the xschem netlists, the Icarus image of the logic, the decoder's table, the synthesised cell netlist and the generated `ac` and `gm` decks under `build/`. A single bench at one corner runs with `signoff sim signoff/vecmod.toml BENCH --corner tt --samples 0`. `make mc`, which is not part of CI, runs `ac` and `gm` with 30 fixed-seed mismatch samples at each corner (about 25 minutes on three cores) and prints the tables of `doc/mismatch.md`.
+Once set up, `make ac` and `make check` do the same. `make all` builds the xschem netlists, the Icarus image of the logic, the decoder's table, the synthesised cell netlist and the generated `ac` and `gm` decks under `build/`. A single bench at one corner runs with `signoff sim signoff/vecmod.toml BENCH --corner tt --samples 0`. `make mc`, which is not part of CI, runs `ac` and `gm` with 30 fixed-seed mismatch samples at each corner (26 minutes on three cores of a shared machine) and prints the tables of the mismatch record.
 
 ## Contents
 
