@@ -22,7 +22,7 @@ build/xschem/%.spice: xschem/%.sch
 # benches written from the decoder's table; the core's own bench carries the
 # blocks around the core as fixtures
 FIXTURES := vm_bias vm_inbuf vm_sum vm_drv
-benches: build/benches/ac.sp build/benches/core.sp
+benches: build/benches/ac.sp build/benches/core.sp build/benches/gm.sp
 
 build/benches/ac.sp: benches/ac_gen.tcl benches/decode_table.tcl build/ctrl/decode_table.txt
 	@mkdir -p $(@D)
@@ -34,6 +34,12 @@ build/benches/core_fixtures.spice: benches/fixtures.tcl $(FIXTURES:%=build/xsche
 
 build/benches/core.sp: benches/ac_gen.tcl benches/decode_table.tcl build/ctrl/decode_table.txt build/benches/core_fixtures.spice
 	tclsh benches/ac_gen.tcl build/ctrl/decode_table.txt $@ build/benches/core_fixtures.spice
+
+build/benches/gm.sp: benches/gm_gen.tcl benches/decode_table.tcl build/ctrl/decode_table.txt \
+		spice/vecmod.spice spice/vm_core.spice
+	@mkdir -p $(@D)
+	tclsh benches/gm_gen.tcl build/ctrl/decode_table.txt $@.partial
+	mv $@.partial $@
 
 # the 64-state .ac run at the typical corner, with its state table
 ac: all

@@ -2,6 +2,7 @@
 
 namespace eval ::vmmeas {
     namespace export wrap mean rms db circular_mean difference spread_pct \
+        sigma statistics count_above correlation read_figures read_values \
         read_raw plots_named bench_plots vector scale frequency_index ac_response \
         sine_fit wake_time phase_errors rms_errors step_error_max worst image_pct \
         spice_value subckt_capacitors coupling net_totals double_injection phase_margin
@@ -83,8 +84,84 @@ proc ::vmmeas::spread_pct {values} {
     return [expr {100.0 * $largest / abs($average)}]
 }
 
+# Every value a finite number, or an error that names the caller
+proc ::vmmeas::finite {values caller} {
+    foreach value $values {
+        if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} small] || !$small} {
+            error "$caller: '$value' is not a finite number"
+        }
+    }
+}
+
+# Sample standard deviation, with n - 1 in the denominator
+proc ::vmmeas::sigma {values} {
+    if {[llength $values] < 2} {
+        error "sigma: [llength $values] values, at least 2 are needed"
+    }
+    finite $values sigma
+    set average [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $average) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
+# Count, extremes, mean, sigma and sigma in percent of the mean
+proc ::vmmeas::statistics {values} {
+    set spread [sigma $values]
+    set average [mean $values]
+    if {$average == 0.0} {
+        error "statistics: the mean is zero, so sigma has no percentage"
+    }
+    dict create \
+        count [llength $values] \
+        min [tcl::mathfunc::min {*}$values] \
+        max [tcl::mathfunc::max {*}$values] \
+        mean $average \
+        sigma $spread \
+        sigma_pct [expr {100.0 * $spread / abs($average)}]
+}
+
+# How many values lie strictly above a limit, as a row with that max would fail them
+proc ::vmmeas::count_above {values limit} {
+    finite [concat $values [list $limit]] count_above
+    set count 0
+    foreach value $values {
+        if {$value > $limit} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Pearson correlation of two equally long lists
+proc ::vmmeas::correlation {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "correlation: [llength $xs] against [llength $ys] values"
+    }
+    if {[llength $xs] < 3} {
+        error "correlation: [llength $xs] pairs, at least 3 are needed"
+    }
+    finite [concat $xs $ys] correlation
+    set xMean [mean $xs]
+    set yMean [mean $ys]
+    set xy 0.0
+    set xx 0.0
+    set yy 0.0
+    foreach x $xs y $ys {
+        set xy [expr {$xy + ($x - $xMean) * ($y - $yMean)}]
+        set xx [expr {$xx + ($x - $xMean) ** 2}]
+        set yy [expr {$yy + ($y - $yMean) ** 2}]
+    }
+    if {$xx == 0.0 || $yy == 0.0} {
+        error "correlation: a list that does not vary"
+    }
+    return [expr {$xy / sqrt($xx * $yy)}]
+}
+
 apply {{home} {
-    foreach part {raw fit states netlist loop} {
+    foreach part {raw fit states netlist loop figures} {
         source [file join $home $part.tcl]
     }
 }} $::vmmeas::home
