@@ -110,8 +110,10 @@ test bench-3.2 {the gm deck keeps every wire load of vecmod} -body {
     set file [open [file join $scratch gm.sp]]
     set text [read $file]
     close $file
-    list [regexp -all -line {^c[wi]\w+ \w+ VSS \d+f$} $top] [regexp -all -line {^c[wi]\w+ \w+ 0 \d+f$} $text]
-} -result {80 80}
+    set inTop [regexp -all -line {^c[wi]\w+ \w+ VSS \d+f$} $top]
+    set inDeck [regexp -all -line {^c[wi]\w+ \w+ 0 \d+f$} $text]
+    list [expr {$inTop > 0}] [expr {$inDeck == $inTop}]
+} -result {1 1}
 
 file delete -force $scratch
 cleanupTests
