@@ -46,7 +46,9 @@ foreach pair $devices current $currents gm $transconductances {
     puts [format "%-8s %-6s %9.3f %8.2f %8.2f" $cell $device $current $gm [expr {100.0 * ($current / $mean - 1.0)}]]
 }
 
-set replica [expr {1e6 * [value $plot {i(@m.xbias.xm53.msky130_fd_pr__nfet_01v8[id])}]}]
+# the replica is eight units in parallel (M53, mult=8), and ngspice gives their sum
+set replicaUnits 8
+set replica [expr {1e6 * [value $plot {i(@m.xbias.xm53.msky130_fd_pr__nfet_01v8[id])}] / $replicaUnits}]
 set reference [expr {1e6 * [value $plot {i(@m.xiref.xmo.msky130_fd_pr__pfet_01v8[id])}]}]
 if {!($replica > 0.0 && $reference > 0.0)} {
     error "the replica carries $replica uA and the reference $reference uA"

@@ -88,7 +88,7 @@ test gm-1.3 {replica, reference and supply} -body {
     set figures [run bias {*}$planted]
     list [near $figures replica_current_ua 32.0 0.001] [near $figures iref_ua 50.0 0.001] \
         [near $figures cells_to_replica_pct -6.25 0.001] [near $figures vg_v 0.7 1e-4] \
-        [near $figures tap_v 1.1 1e-4] [near $figures idd_ma 3.802 1e-4]
+        [near $figures tap_v 1.1 1e-4] [near $figures idd_ma 4.026 1e-4]
 } -result {1 1 1 1 1 1}
 
 test gm-1.4 {the table holds every device once} -body {

@@ -510,7 +510,7 @@ C {lab_pin.sym} 2530 150 0 0 {name=l237 lab=FC}
 C {lab_pin.sym} 2570 150 0 1 {name=l238 lab=VDD}
 T {dummy, takes back the charge that the p sides on VIN release at the end of FC} 2620 130 0 0 0.2 0.2 {}
 T {VG} 2900 -570 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -450 0 0 {name=M50A L=0.25 W=2 nf=1 mult=3
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -450 0 0 {name=M50A L=0.25 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -518,7 +518,7 @@ C {lab_pin.sym} 3020 -420 0 1 {name=l239 lab=S50}
 C {lab_pin.sym} 3020 -480 0 1 {name=l240 lab=VDD}
 C {lab_pin.sym} 2980 -450 0 0 {name=l241 lab=ENB}
 C {lab_pin.sym} 3020 -450 0 1 {name=l242 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -320 0 0 {name=M50B L=0.5 W=2 nf=1 mult=3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -320 0 0 {name=M50B L=0.5 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -526,8 +526,8 @@ C {lab_pin.sym} 3020 -290 0 1 {name=l243 lab=VG}
 C {lab_pin.sym} 3020 -350 0 1 {name=l244 lab=S50}
 C {lab_pin.sym} 2980 -320 0 0 {name=l245 lab=PB}
 C {lab_pin.sym} 3020 -320 0 1 {name=l246 lab=VDD}
-T {30 uA} 3070 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -120 0 0 {name=M52 L=0.15 W=2 nf=1 mult=1
+T {240 uA, 30 uA a replica unit} 3070 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -120 0 0 {name=M52 L=0.15 W=2 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -535,8 +535,8 @@ C {lab_pin.sym} 3020 -150 0 1 {name=l247 lab=VG}
 C {lab_pin.sym} 3020 -90 0 1 {name=l248 lab=GD}
 C {lab_pin.sym} 2980 -120 0 0 {name=l249 lab=VCAS}
 C {lab_pin.sym} 3020 -120 0 1 {name=l250 lab=VSS}
-T {cascode as in the cell} 3070 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 30 0 0 {name=M53 L=0.15 W=2 nf=1 mult=1
+T {one cascode as in the cell for each unit} 3070 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 30 0 0 {name=M53 L=0.15 W=2 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -544,7 +544,7 @@ C {lab_pin.sym} 3020 0 0 1 {name=l251 lab=GD}
 C {lab_pin.sym} 3020 60 0 1 {name=l252 lab=VSS}
 C {lab_pin.sym} 2980 30 0 0 {name=l253 lab=VG}
 C {lab_pin.sym} 3020 30 0 1 {name=l254 lab=VSS}
-T {gm device replica, 30 uA at 0.42 V drain} 3070 10 0 0 0.2 0.2 {}
+T {gm device replica, 8 units of the cell's size so that its threshold error averages down; 30 uA each at 0.42 V drain} 3070 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3350 -120 0 0 {name=M54 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

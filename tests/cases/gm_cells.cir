@@ -14,9 +14,9 @@ xmgp D G VSS VSS sky130_fd_pr__nfet_01v8 w={wp}
 xmgn D G VSS VSS sky130_fd_pr__nfet_01v8 w={wn}
 .ends
 
-* the replica at 32 uA and the reference at 50 uA
+* the replica, eight units at 32 uA each in one device, and the reference at 50 uA
 .subckt bias G D VSS
-xm53 D G VSS VSS sky130_fd_pr__nfet_01v8 w=16
+xm53 D G VSS VSS sky130_fd_pr__nfet_01v8 w=128
 .ends
 .subckt reference G D VSS
 xmo D G VSS VSS sky130_fd_pr__pfet_01v8 w=25
