@@ -21,12 +21,12 @@ C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RLN W=5.73 L=2.24 model=res_hig
 C {lab_pin.sym} 400 -30 0 1 {name=l4 lab=VDD}
 C {lab_pin.sym} 400 30 0 1 {name=l5 lab=SUMN}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RDP W=2.85 L=3.92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RDP W=2.85 L=2.69 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 270 0 1 {name=l7 lab=SUMP}
 C {lab_pin.sym} 0 330 0 1 {name=l8 lab=TAP}
 C {lab_pin.sym} -20 300 0 0 {name=l9 lab=VSS}
-T {RD 591 ohm, 3 RL, at a width that the layout generator draws} 70 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RDN W=2.85 L=3.92 model=res_high_po spiceprefix=X mult=1}
+T {RD 450 ohm, 2.25 RL: lower keeps DUM up for the off cells' cascodes, higher loads the output less} 70 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RDN W=2.85 L=2.69 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 270 0 1 {name=l10 lab=SUMN}
 C {lab_pin.sym} 400 330 0 1 {name=l11 lab=TAP}
 C {lab_pin.sym} 380 300 0 0 {name=l12 lab=VSS}
