@@ -49,3 +49,11 @@ LVS pairs the cells of one bit with each other in any order, so the extracted ne
 ## The core's bench failed on the blocks around the core
 
 The configuration of the drawn core listed the buffer, bias, summing stage and drivers as cells without a layout, so that its `core` bench could hold the whole signal path, and the sign-off tool failed both core rows because those blocks had no layout. They are now fixtures of the bench: `benches/fixtures.tcl` wraps their xschem netlists as subcircuits, and the core's own deck includes them. The rows are judged on the extracted core alone.
+
+## One replica device set the current of the whole array
+
+With mismatch, the 124 gm devices copy the threshold error of the single replica device in `vm_bias`, so the array's mean current moved by 10 to 12.5% (one sigma) from sample to sample while the cells' own errors average to about 1% (the mismatch record, on the schematic). The mean moves the average gain and the centre tap, which fell to 0.50 V at ss in one of 30 samples. The replica is now eight units of the cell's size in parallel, each under its own cascode, fed 240 uA by 24 units of the PMOS mirror, which adds 0.38 mW. Over 12 samples of `gm` at tt the sigma of the array's mean current fell from 3.64 to 1.67 uA (11.4% to 5.1%) and that of the centre tap from 87 to 42 mV. The VG loop's crossover moved from about 12 MHz to 350 MHz and its phase margin to 107 to 113 degrees (`stab` at tt, ss and ff, on the schematic).
+
+## The off cells' cascodes ran out of headroom at ss and 85 C
+
+At the slow and hot crossing the resistors sit about 6% above their ss values, and in code 16, with the 31 cells of one axis steered to DUM, the centre tap fell so far that the switch sources of those cells reached 0.552 V on the extracted core, 2 mV above the 0.55 V at which the cascodes start to leave saturation (`make crossings`, `step` at slow_hot). The off cells' switches are in triode, so their sources follow DUM, which sits RD/2 times the off current below the summing nodes. RD went from 591 to 450 ohm (2.25 RL), which raises DUM by about 0.15 V in that state. The switch source at slow_hot is now 0.656 V. The lighter load on the output costs about 0.7 dB of gain, and the average gain at ff on the extracted core is -4.84 dB (`ac --corner ff --samples 0`).
