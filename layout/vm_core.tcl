@@ -66,7 +66,7 @@ foreach {key spec} {
     fcn   {sky130_fd_pr__nfet_01v8_lvt w 4 l 0.15 nf 1 guard 1 topc 0 botc 1}
     fcp   {sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 1 guard 1 topc 0 botc 1}
     rg    {sky130_fd_pr__res_high_po_1p41 l 7.49}
-    rf    {sky130_fd_pr__res_high_po_5p73 l 4.89}
+    rf    {sky130_fd_pr__res_high_po_5p73 l 4.55}
     cin   {sky130_fd_pr__cap_mim_m3_1 w 27.5 l 27.5}
     c1    {sky130_fd_pr__cap_mim_m3_1 w 10.78 l 10.78}
     c2    {sky130_fd_pr__cap_mim_m3_1 w 8.56 l 8.56}

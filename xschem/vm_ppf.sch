@@ -56,30 +56,30 @@ C {lab_pin.sym} 670 -170 0 1 {name=l24 lab=VG}
 C {lab_pin.sym} 630 -140 0 0 {name=l25 lab=FCB}
 C {lab_pin.sym} 670 -140 0 1 {name=l26 lab=VG}
 T {stage 1} 1100 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -500 0 0 {name=R10 W=5.73 L=4.89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -500 0 0 {name=R10 W=5.73 L=4.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -530 0 1 {name=l27 lab=XP}
 C {lab_pin.sym} 1200 -470 0 1 {name=l28 lab=A0}
 C {lab_pin.sym} 1180 -500 0 0 {name=l29 lab=VSS}
-T {350 ohm at the generator's 5.73 um width, contact head about a sixth} 1230 -520 0 0 0.2 0.2 {}
+T {331 ohm at the generator's 5.73 um width, 5% low against the extracted plate and wiring capacitance} 1230 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -500 0 0 {name=C10 model=cap_mim_m3_1 W=10.78 L=10.78 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1380 -530 0 1 {name=l30 lab=XP}
 C {lab_pin.sym} 1380 -470 0 1 {name=l31 lab=A0}
-T {239 fF, 1.9 GHz with 350 ohm} 1410 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1650 -500 0 0 {name=R11 W=5.73 L=4.89 model=res_high_po spiceprefix=X mult=1}
+T {239 fF, 2.0 GHz with 331 ohm} 1410 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1650 -500 0 0 {name=R11 W=5.73 L=4.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1650 -530 0 1 {name=l32 lab=XP}
 C {lab_pin.sym} 1650 -470 0 1 {name=l33 lab=A1}
 C {lab_pin.sym} 1630 -500 0 0 {name=l34 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1830 -500 0 0 {name=C11 model=cap_mim_m3_1 W=10.78 L=10.78 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1830 -530 0 1 {name=l35 lab=XN}
 C {lab_pin.sym} 1830 -470 0 1 {name=l36 lab=A1}
-C {sky130_fd_pr/res_high_po.sym} 2100 -500 0 0 {name=R12 W=5.73 L=4.89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 -500 0 0 {name=R12 W=5.73 L=4.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -530 0 1 {name=l37 lab=XN}
 C {lab_pin.sym} 2100 -470 0 1 {name=l38 lab=A2}
 C {lab_pin.sym} 2080 -500 0 0 {name=l39 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 -500 0 0 {name=C12 model=cap_mim_m3_1 W=10.78 L=10.78 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2280 -530 0 1 {name=l40 lab=XN}
 C {lab_pin.sym} 2280 -470 0 1 {name=l41 lab=A2}
-C {sky130_fd_pr/res_high_po.sym} 2550 -500 0 0 {name=R13 W=5.73 L=4.89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2550 -500 0 0 {name=R13 W=5.73 L=4.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2550 -530 0 1 {name=l42 lab=XN}
 C {lab_pin.sym} 2550 -470 0 1 {name=l43 lab=A3}
 C {lab_pin.sym} 2530 -500 0 0 {name=l44 lab=VSS}
@@ -87,30 +87,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2730 -500 0 0 {name=C13 model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 2730 -530 0 1 {name=l45 lab=XP}
 C {lab_pin.sym} 2730 -470 0 1 {name=l46 lab=A3}
 T {stage 2} 1100 -180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R14 W=5.73 L=4.89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R14 W=5.73 L=4.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l47 lab=A0}
 C {lab_pin.sym} 1200 30 0 1 {name=l48 lab=IP}
 C {lab_pin.sym} 1180 0 0 0 {name=l49 lab=VSS}
-T {350 ohm at the generator's 5.73 um width, contact head about a sixth} 1230 -20 0 0 0.2 0.2 {}
+T {331 ohm at the generator's 5.73 um width, 5% low against the extracted plate and wiring capacitance} 1230 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 0 0 0 {name=C14 model=cap_mim_m3_1 W=8.56 L=8.56 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1380 -30 0 1 {name=l50 lab=A1}
 C {lab_pin.sym} 1380 30 0 1 {name=l51 lab=IP}
-T {152 fF, 3.0 GHz with 350 ohm} 1410 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1650 0 0 0 {name=R15 W=5.73 L=4.89 model=res_high_po spiceprefix=X mult=1}
+T {152 fF, 3.2 GHz with 331 ohm} 1410 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1650 0 0 0 {name=R15 W=5.73 L=4.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1650 -30 0 1 {name=l52 lab=A1}
 C {lab_pin.sym} 1650 30 0 1 {name=l53 lab=QP}
 C {lab_pin.sym} 1630 0 0 0 {name=l54 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1830 0 0 0 {name=C15 model=cap_mim_m3_1 W=8.56 L=8.56 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1830 -30 0 1 {name=l55 lab=A2}
 C {lab_pin.sym} 1830 30 0 1 {name=l56 lab=QP}
-C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=R16 W=5.73 L=4.89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=R16 W=5.73 L=4.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -30 0 1 {name=l57 lab=A2}
 C {lab_pin.sym} 2100 30 0 1 {name=l58 lab=IN}
 C {lab_pin.sym} 2080 0 0 0 {name=l59 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 0 0 0 {name=C16 model=cap_mim_m3_1 W=8.56 L=8.56 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2280 -30 0 1 {name=l60 lab=A3}
 C {lab_pin.sym} 2280 30 0 1 {name=l61 lab=IN}
-C {sky130_fd_pr/res_high_po.sym} 2550 0 0 0 {name=R17 W=5.73 L=4.89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2550 0 0 0 {name=R17 W=5.73 L=4.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2550 -30 0 1 {name=l62 lab=A3}
 C {lab_pin.sym} 2550 30 0 1 {name=l63 lab=QN}
 C {lab_pin.sym} 2530 0 0 0 {name=l64 lab=VSS}

@@ -57,3 +57,7 @@ With mismatch, the 124 gm devices copy the threshold error of the single replica
 ## The off cells' cascodes ran out of headroom at ss and 85 C
 
 At the slow and hot crossing the resistors sit about 6% above their ss values, and in code 16, with the 31 cells of one axis steered to DUM, the centre tap fell so far that the switch sources of those cells reached 0.552 V on the extracted core, 2 mV above the 0.55 V at which the cascodes start to leave saturation (`make crossings`, `step` at slow_hot). The off cells' switches are in triode, so their sources follow DUM, which sits RD/2 times the off current below the summing nodes. RD went from 591 to 450 ohm (2.25 RL), which raises DUM by about 0.15 V in that state. The switch source at slow_hot is now 0.656 V. The lighter load on the output costs about 0.7 dB of gain, and the average gain at ff on the extracted core is -4.84 dB (`ac --corner ff --samples 0`).
+
+## The extracted filter missed its image ratio at the hot end of the passives
+
+Extraction adds capacitance that the schematic's models leave out: Magic extracts the overlap of each MIM capacitor's plates as a parasitic of about 5% on top of the model, and the wiring to the gates and between the stages adds more. The filter's RC therefore sat about 5% above the schematic's, and at the crossing with the largest RC (ff, 1.89 V, 85 C, high passives) the image ratio on the array reached 2.001% against the 2% of the row `image_ratio_array` (`make crossings`, `ac` at fast_high_passives, extracted core), with 1.90% at ss and 85 C. The filter's eight resistors went from 350 to 331 ohm (5.73 x 4.55 um), which centres the filter's RC range again. On the extracted core the image ratio at the four crossings is now 1.00 to 1.29% and at tt, ss and ff 1.25, 0.32 and 0.55% (`signoff sim ... ac --samples 0`), and the RMS phase error at the crossings 0.51 to 0.60 degrees instead of up to 0.86.
