@@ -24,7 +24,7 @@ build/xschem/%.spice: xschem/%.sch
 FIXTURES := vm_bias vm_inbuf vm_sum vm_drv
 benches: build/benches/ac.sp build/benches/core.sp build/benches/gm.sp
 
-build/benches/ac.sp: benches/ac_gen.tcl benches/decode_table.tcl build/ctrl/decode_table.txt
+build/benches/ac.sp: benches/ac_gen.tcl benches/decode_table.tcl benches/deck_parts.tcl build/ctrl/decode_table.txt
 	@mkdir -p $(@D)
 	tclsh benches/ac_gen.tcl build/ctrl/decode_table.txt $@
 
@@ -32,10 +32,10 @@ build/benches/core_fixtures.spice: benches/fixtures.tcl $(FIXTURES:%=build/xsche
 	@mkdir -p $(@D)
 	tclsh benches/fixtures.tcl $@ $(FIXTURES:%=build/xschem/%.spice)
 
-build/benches/core.sp: benches/ac_gen.tcl benches/decode_table.tcl build/ctrl/decode_table.txt build/benches/core_fixtures.spice
+build/benches/core.sp: benches/ac_gen.tcl benches/decode_table.tcl benches/deck_parts.tcl build/ctrl/decode_table.txt build/benches/core_fixtures.spice
 	tclsh benches/ac_gen.tcl build/ctrl/decode_table.txt $@ build/benches/core_fixtures.spice
 
-build/benches/gm.sp: benches/gm_gen.tcl benches/decode_table.tcl build/ctrl/decode_table.txt \
+build/benches/gm.sp: benches/gm_gen.tcl benches/decode_table.tcl benches/deck_parts.tcl build/ctrl/decode_table.txt \
 		spice/vecmod.spice spice/vm_core.spice
 	@mkdir -p $(@D)
 	tclsh benches/gm_gen.tcl build/ctrl/decode_table.txt $@.partial

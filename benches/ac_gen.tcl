@@ -9,18 +9,11 @@ if {$deck_path eq "" || [llength $argv] > 3} {
     exit 2
 }
 
-source [file join [file dirname [file normalize [info script]]] decode_table.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here decode_table.tcl]
+source [file join $here deck_parts.tcl]
 set states [read_decode_table $table_path]
-
-# steering sources, one a bit, through the register's output resistance
-set bits {SI MI0 MI1 MI2 MI3 MI4 SQ MQ0 MQ1 MQ2 MQ3 MQ4}
-proc levels {si mi sq mq} {
-    set out [list $si]
-    for {set k 0} {$k < 5} {incr k} { lappend out [expr {($mi >> $k) & 1}] }
-    lappend out $sq
-    for {set k 0} {$k < 5} {incr k} { lappend out [expr {($mq >> $k) & 1}] }
-    return $out
-}
+set bits $steering_bits
 
 set deck [open $deck_path w]
 puts $deck "* vecmod 64 states, each .ac with its operating point (written by benches/ac_gen.tcl from the decoder's table)"
@@ -30,23 +23,9 @@ if {$fixtures_path ne ""} {
 puts $deck {
 .include $ROOT/spice/vecmod.spice
 .include $ROOT/benches/bench_parts.spice
-.options klu
-
-* supplies: the IP's own, and the load's and reference's
-vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
-
-* 100 ohm differential source, AC-coupled inside the IP
-vsrcp srcp 0 dc 0 ac 0.5
-vsrcn srcn 0 dc 0 ac 0.5 180
-rsrcp srcp inp 50
-rsrcn srcn inn 50
-
-* enable and reference
-ven enable 0 {vdd}
-ren enable en 100
-xiref iref vddl 0 vm_iref_source
-}
+.options klu}
+puts $deck $bench_sources
+# steering sources, one a bit, through the register's output resistance
 foreach bit $bits {
     set node [string tolower $bit]
     puts $deck "v$node ${node}_drive 0 0"
@@ -71,7 +50,7 @@ foreach state $states {
     lassign $state code si mi sq mq
     incr index
     puts $deck "\n* code $code"
-    foreach bit $bits level [levels $si $mi $sq $mq] {
+    foreach bit $bits level [steering_levels $si $mi $sq $mq] {
         set node [string tolower $bit]
         puts $deck "alter v$node dc = [expr {$level ? {vhigh} : 0}]"
     }

@@ -10,49 +10,32 @@ if {$deck_path eq ""} {
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+lappend auto_path [file join $root tcl]
+package require vmmeas 1.0
 source [file join $here decode_table.tcl]
+source [file join $here deck_parts.tcl]
 
 # Code 9 steers I = +20 and Q = +24, so 44 cells are on the summing load and
 # 18 on the centre tap, as in ordinary codes.
 set code 9
 
-# One subcircuit of a SPICE file: its ports and its element lines, with
-# continuation lines joined and comments dropped.
+# One subcircuit of a SPICE file: its ports and its element lines as words
 proc read_subckt {path name} {
     set file [open $path]
-    set lines {}
-    foreach line [split [read $file] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "$path: a continuation line opens the file"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set text [read $file]
     close $file
-
+    if {[catch {vmmeas::subckt_lines $text $name} lines]} {
+        error "$path: $lines"
+    }
     set body {}
-    foreach line $lines {
+    foreach line [lrange $lines 1 end-1] {
         set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
-            set ports [lrange $words 2 end]
-            continue
-        }
-        if {![info exists ports]} continue
-        if {$keyword eq ".ends"} {
-            return [dict create ports $ports body $body]
-        }
-        if {[string index $keyword 0] eq "."} {
+        if {[string index [lindex $words 0] 0] eq "."} {
             error "$path: '$line' inside $name"
         }
         lappend body $words
     }
-    error "$path: no whole subcircuit $name"
+    dict create ports [lrange [lindex $lines 0] 2 end] body $body
 }
 
 # The nodes of an element line, and where they stand in it
@@ -85,7 +68,7 @@ set top [read_subckt [file join $root spice vecmod.spice] vecmod]
 set core [read_subckt [file join $root spice vm_core.spice] vm_core]
 
 # vecmod's ports go to the bench's nets, as in the ac deck
-set bits {SI MI0 MI1 MI2 MI3 MI4 SQ MQ0 MQ1 MQ2 MQ3 MQ4}
+set bits $steering_bits
 set pins [concat {inp inn outp outn en iref} [string tolower $bits] {vdd 0}]
 if {[llength $pins] != [llength [dict get $top ports]]} {
     error "vecmod has [llength [dict get $top ports]] ports, the bench drives [llength $pins]"
@@ -154,31 +137,12 @@ lappend probes "@m.xbias.xm53.msky130_fd_pr__nfet_01v8\[id\]" \
 
 set state [lindex [read_decode_table $table_path] $code]
 lassign $state - si mi sq mq
-set levels [list $si]
-for {set k 0} {$k < 5} {incr k} { lappend levels [expr {($mi >> $k) & 1}] }
-lappend levels $sq
-for {set k 0} {$k < 5} {incr k} { lappend levels [expr {($mq >> $k) & 1}] }
+set levels [steering_levels $si $mi $sq $mq]
 
 set deck [open $deck_path w]
 puts $deck "* vecmod gm device currents at code $code, .op with the core on the schematic (written by benches/gm_gen.tcl)"
-puts $deck {
-.include $ROOT/benches/bench_parts.spice
-
-* supplies: the IP's own, and the load's and reference's
-vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
-
-* 100 ohm differential source, AC-coupled inside the IP
-vsrcp srcp 0 dc 0 ac 0.5
-vsrcn srcn 0 dc 0 ac 0.5 180
-rsrcp srcp inp 50
-rsrcn srcn inn 50
-
-* enable and reference
-ven enable 0 {vdd}
-ren enable en 100
-xiref iref vddl 0 vm_iref_source
-}
+puts $deck "\n.include \$ROOT/benches/bench_parts.spice"
+puts $deck $bench_sources
 puts $deck "* steering inputs at code $code, through the register's output resistance"
 foreach bit $bits level $levels {
     set node [string tolower $bit]

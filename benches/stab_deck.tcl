@@ -1,45 +1,12 @@
 # Decks of the bias loop bench: vm_bias with one loop opened at a gate
 
-# One subcircuit from a netlist, continuation lines joined
+# One subcircuit of a netlist file, continuation lines joined
 proc read_subckt {path name} {
     set chan [open $path]
     set text [read $chan]
     close $chan
-    set text [string map {"\r" ""} $text]
-    regsub -all {[ \t]*\n\+[ \t]*} $text " " text
-
-    set lines {}
-    set inside 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {!$inside} {
-            if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
-                if {[llength $lines]} {
-                    error "$path defines $name twice"
-                }
-                set inside 1
-                lappend lines [string trim $line]
-            }
-            continue
-        }
-        if {$first eq ".subckt"} {
-            error "$path: $name holds a nested .subckt"
-        }
-        if {$first eq ".ends"} {
-            lappend lines [string trim $line]
-            set inside 0
-            continue
-        }
-        if {[string trim $line] ne "" && ![string match {\**} [string trim $line]]} {
-            lappend lines [string trim $line]
-        }
-    }
-    if {$inside} {
-        error "$path: $name has no .ends"
-    }
-    if {![llength $lines]} {
-        error "$path has no subcircuit $name"
+    if {[catch {vmmeas::subckt_lines $text $name} lines]} {
+        error "$path: $lines"
     }
     return $lines
 }

@@ -29,7 +29,7 @@ test stab-1.1 {a subcircuit reads with its continuation lines joined} -body {
 
 test stab-1.2 {a missing subcircuit fails} -body {
     read_subckt $toy vm_bias
-} -returnCodes error -match glob -result {*has no subcircuit vm_bias}
+} -returnCodes error -match glob -result {*no .subckt vm_bias}
 
 test stab-1.3 {a subcircuit without .ends fails} -body {
     read_subckt [write_file cut.spice ".subckt toy_loop VSS\nro n VSS 10k\n"] toy_loop

@@ -22,48 +22,58 @@ proc ::vmmeas::spice_value {text} {
     error "spice_value: '$text' has an unknown scale"
 }
 
-# The two-terminal capacitors of one subcircuit, as {node node farads}
-# triples. Continuation lines are joined first; devices drawn as subcircuit
-# calls (MIM capacitors) are not C elements and are not counted.
-proc ::vmmeas::subckt_capacitors {text subckt} {
+# The lines of one subcircuit, from its .subckt line to its .ends, with
+# continuation lines joined and comments and blank lines dropped
+proc ::vmmeas::subckt_lines {text name} {
+    regsub -all {[ \t]*\r?\n\+[ \t]*} $text " " text
     set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-
     set inside 0
-    set found 0
     set closed 0
-    set capacitors {}
-    foreach line $lines {
+    foreach line [split [string map {"\r" ""} $text] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $subckt]} {
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            if {[llength $lines]} {
+                error "$name is defined twice"
+            }
             set inside 1
-            set found 1
-            continue
+        } elseif {$inside && $first eq ".subckt"} {
+            error "$name holds a nested .subckt"
         }
         if {!$inside} continue
+        lappend lines $line
         if {$first eq ".ends"} {
+            set inside 0
             set closed 1
-            break
         }
-        if {![string match c* $first]} continue
+    }
+    if {![llength $lines]} {
+        error "no .subckt $name"
+    }
+    if {!$closed} {
+        error ".subckt $name has no .ends"
+    }
+    return $lines
+}
+
+# The two-terminal capacitors of one subcircuit, as {node node farads}
+# triples. Devices drawn as subcircuit calls (MIM capacitors) are not C
+# elements and are not counted.
+proc ::vmmeas::subckt_capacitors {text subckt} {
+    if {[catch {subckt_lines $text $subckt} lines]} {
+        error "subckt_capacitors: $lines"
+    }
+    set capacitors {}
+    foreach line [lrange $lines 1 end-1] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase c* [lindex $words 0]]} continue
         if {[llength $words] < 4} {
             error "subckt_capacitors: capacitor line '$line' has no value"
         }
         lassign $words name a b value
         lappend capacitors [list $a $b [spice_value $value]]
-    }
-    if {!$found} {
-        error "subckt_capacitors: no .subckt $subckt"
-    }
-    if {!$closed} {
-        error "subckt_capacitors: .subckt $subckt has no .ends"
     }
     return $capacitors
 }
