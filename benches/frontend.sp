@@ -1,5 +1,6 @@
-* vecmod front end: bias, input buffer and polyphase filter into the array's gate load
+* vecmod front end: bias, input buffer and polyphase filter into the array, at code 9
 
+.include $ROOT/spice/vecmod.spice
 .include $ROOT/benches/bench_parts.spice
 
 * supplies: the IP's own, and the bench's for the loads and the reference
@@ -17,58 +18,36 @@ ven enable 0 {vdd}
 ren enable en 100
 xiref iref vddl 0 vm_iref_source
 
-xbias en iref nb vin vg vcas fc fcb vdd 0 vm_bias
-xbuf inp inn bp bn vin nb fc fcb vdd 0 vm_inbuf
-xppf bp bn ip in qp qn vg fc fcb 0 vm_ppf
+* code 9 (I = +20, Q = +24), held through the register's output resistance
+vhigh high 0 {vdd}
+rsi 0 si 1k
+rmi0 0 mi0 1k
+rmi1 0 mi1 1k
+rmi2 high mi2 1k
+rmi3 0 mi3 1k
+rmi4 high mi4 1k
+rsq 0 sq 1k
+rmq0 0 mq0 1k
+rmq1 0 mq1 1k
+rmq2 0 mq2 1k
+rmq3 high mq3 1k
+rmq4 high mq4 1k
 
-* One axis side of the array as the filter sees it: 31 gm gates, their cascodes on
-* VCAS, and the steering switch that sets the cascode drain. vi counts the current.
-.subckt fe_gm_load G VCAS VDDL VSS
-xgm d G VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=31
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xcas c VCAS d VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 m=31
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xsw s VDDL c VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 m=31
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-vi VDDL s 0
-.ends fe_gm_load
-
-xlip ip vcas vddl 0 fe_gm_load
-xlin in vcas vddl 0 fe_gm_load
-xlqp qp vcas vddl 0 fe_gm_load
-xlqn qn vcas vddl 0 fe_gm_load
-
-* the two follower sinks, 16 NB units each, into the summing stage's outputs
-xsink outs nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=64 nf=16 m=2
-+ ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0
-rsink vddl outs 400
-
-* wiring: buffer to filter, filter outputs at the allowed 50 fF, bias lines
-cwbp bp 0 20f
-cwbn bn 0 20f
-cwip ip 0 50f
-cwin in 0 50f
-cwqp qp 0 50f
-cwqn qn 0 50f
-cwnb nb 0 80f
-cwvin vin 0 30f
-cwvg vg 0 40f
-cwvcas vcas 0 60f
-cwfc fc 0 40f
-cwfcb fcb 0 40f
+* the whole IP, so that the filter drives the extracted core's own gates and wiring
+xdut inp inn outp outn en iref si mi0 mi1 mi2 mi3 mi4 sq mq0 mq1 mq2 mq3 mq4 vdd 0 vecmod
+xload outp outn vddl 0 vm_load
 
 .control
 op
-let fe_nb_v = v(nb)
-let fe_vin_v = v(vin)
-let fe_vg_v = v(vg)
-let fe_vcas_v = v(vcas)
-let fe_buf_out_v = v(bp)
-let fe_tail_v = v(xbuf.tail)
-let fe_gm_drain_v = v(xlip.d)
-let fe_gm_ua = 1e6 * i(v.xlip.vi) / 31
+let fe_nb_v = v(xdut.nb)
+let fe_vin_v = v(xdut.vin)
+let fe_vg_v = v(xdut.vg)
+let fe_vcas_v = v(xdut.vcas)
+let fe_buf_out_v = v(xdut.bp)
+let fe_tail_v = v(xdut.xbuf.tail)
+let fe_tap_v = v(xdut.tap)
 let fe_idd_ma = -1000 * i(vdd)
-print fe_nb_v fe_vin_v fe_vg_v fe_vcas_v fe_buf_out_v fe_tail_v fe_gm_drain_v fe_gm_ua fe_idd_ma
+print fe_nb_v fe_vin_v fe_vg_v fe_vcas_v fe_buf_out_v fe_tail_v fe_tap_v fe_idd_ma
 
 * the three channel frequencies; the worst of each figure is kept
 set ratios = ( )
@@ -77,11 +56,11 @@ set images = ( )
 foreach freq 2.40e9 2.44e9 2.4835e9
   ac lin 1 $freq $freq
   let vpin = v(inp) - v(inn)
-  let vi = v(ip) - v(in)
-  let vq = v(qp) - v(qn)
+  let vi = v(xdut.ip) - v(xdut.in)
+  let vq = v(xdut.qp) - v(xdut.qn)
   let gain_i = db(vi / vpin)
   let gain_q = db(vq / vpin)
-  let gain_buf = db((v(bp) - v(bn)) / vpin)
+  let gain_buf = db((v(xdut.bp) - v(xdut.bn)) / vpin)
   let ratio = 1e-4 * floor(1e4 * db(vq / vi) + 0.5)
   let phase = 180 / pi * cph(vi / vq)
   let image = 100 * mag((vi - j(vq)) / (vi + j(vq)))

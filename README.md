@@ -5,7 +5,7 @@ holdcurrent_vecmod is a 6-bit vector-modulator phase shifter for 2.40 to 2.4835 
 ```
  INP o--||--[vm_inbuf]--||--[vm_ppf]--IP,IN--[31 x vm_cell]--+--SUMP--[vm_sum]--o OUTP
  INN o--||--  CS pair,   RG  2-stage RC  QP,QN--[31 x vm_cell]--+--SUMN-- RL, RD, --o OUTN
-              R loads    to VG                       |     |        TAP,
+              R loads    to VG   \_______ vm_core, drawn ______/   TAP,
                                                      |   POS/NEG/DUM   followers
  EN   o--[vm_bias]-- NB, VIN, VG, VCAS, FC     [10 x vm_drv]
  IREF o--  mirrors, fast charge                      |
@@ -65,32 +65,35 @@ EN is treated as synchronous to CLK. A code presented while EN is low is loaded 
 
 ## Using it
 
-The project needs the sign-off command `signoff`, which is installed on the build machine with ngspice 45, xschem, Icarus Verilog, Yosys and the sky130A PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Anything else (SIGNOFF OPEN while rows stand in `signoff/pending`) is not.
+The project needs the sign-off command `signoff`, which is installed on the build machine with ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and the sky130A PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Anything else (SIGNOFF OPEN while rows stand in `signoff/pending`) is not.
 
 On a fresh machine, these two commands do all the set-up (the Debian packages that the build uses, a folder for xschem under HOME) and then their job:
 
 | Command | Job |
 |---|---|
-| `.ci/run ac` | the main job: the 64-state .ac run at tt, which prints the state table (gain, phase, errors, supply current, output DC, gm currents) and the figures |
+| `.ci/run ac` | the main job: the 64-state .ac run at tt with the extracted core, which prints the state table (gain, phase, errors, supply current, output DC, centre tap) and the figures |
 | `.ci/run` | the tests: it calls `make check`, which builds everything from source, runs the tcltest tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
 
-Once set up, `make ac` and `make check` do the same. `make all` builds the xschem netlists, the Icarus image of the logic, the decoder's table, the synthesised cell netlist the generated `ac`, `core` and `gm` decks and the core's layout under `build/`. A single bench at one corner runs with `signoff sim signoff/vecmod.toml BENCH --corner tt --samples 0`. `make crossings`, which CI does not run, takes each block's shortest bench to the crossings of the specification's ranges that the three corners leave out (slow and hot, fast and cold, fast and hot at the lowest supply, and each process with the other end's passives). Its results are in `doc/crossings.md`. `make mc`, which is not part of CI, runs `ac` and `gm` with 30 fixed-seed mismatch samples at each corner (26 minutes on three cores of a shared machine) and prints the tables of the mismatch record.
+Once set up, `make ac` and `make check` do the same. `make all` builds the xschem netlists, the core's GDS from its Magic script, the Icarus image of the logic, the decoder's table, the synthesised cell netlist and the generated `ac`, `core` and `gm` decks under `build/`. A single bench at one corner runs with `signoff sim signoff/vecmod.toml BENCH --corner tt --samples 0`, and `signoff run signoff/core.toml --only drc,lvs` checks the core's drawing in under a minute.
+
+Three longer records are make targets that CI does not run. `make crossings` takes each block's shortest bench to the crossings of the specification's ranges that the three corners leave out (slow and hot, fast and cold, fast and hot at the lowest supply, and each process with the other end's passives), and `doc/crossings.md` holds its results. `make mc` runs `ac` and `gm` with 30 fixed-seed mismatch samples at each corner and prints the tables of `doc/mismatch.md`. `make layout-plot` draws `doc/vm_core_layout.png` from the GDS with KLayout, which needs `PYTHON_EXE` set to a Python that has the klayout module.
 
 ## Contents
 
 | Folder | Content |
 |---|---|
 | `xschem/` | leaf cells: `vm_inbuf`, `vm_ppf`, `vm_cell`, `vm_drv`, `vm_sum`, `vm_bias` |
-| `spice/` | the levels above: `vm_array` (62 cells and 10 drivers) and `vecmod` (the five blocks and the wire loads) |
+| `spice/` | `vm_core` (the drawn core's schematic for LVS: the filter and the 62 cells) and `vecmod` (bias, buffer, core, drivers, summing stage and the wire loads outside the core) |
+| `layout/` | the Magic script that draws `vm_core`, and the KLayout script of its picture |
 | `rtl/` | `vm_ctrl`: clock gate, decoder input hold, decoder and steering register |
-| `benches/` | ngspice decks, the Tcl generator of the `ac` deck, post-scripts, and the bench's source and load parts |
+| `benches/` | ngspice decks, the Tcl generators of the `ac`, `core` and `gm` decks, the `stab` and `iqcap` commands, post-scripts, and the bench's source and load parts |
 | `tcl/` | the measurement package `vmmeas`, synthesis and netlist conversion scripts, and the mismatch record's tables |
 | `tests/` | tcltest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
+| `signoff/` | the two sign-off configurations (`vecmod`, the whole circuit, and `core`, the drawn core), the specification's locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings, which adds five corners to the sign-off one |
-| `doc/` | design review table, design notes, the corner crossings and the mismatch record |
+| `doc/` | design review table, design notes, the corner crossings, the mismatch record and the core's picture |
 
-The benches are `ac` (64 states by `alter`, .op and .ac), `func` (eight codes registered on CLK with the logic co-simulated in Icarus through d_cosim), `wake` (EN rising at 20 ns, 400 ns), `pd` (1 us of power-down with the logic as the kit's cells of its synthesised netlist), `p1db`, `step` (code steps 10 to 11 and 15 to 16), `frontend` (bias, buffer and filter into the array's gate load) `gm` (an .op at code 9 of every gm device's current, with the core opened in place so that it stays on the schematic after the core is extracted) and `stab` (each local loop of the bias opened at one gate, with the buffer, the filter and the array's gates as its load). Signals and clocks enter through a real source impedance with real edges, and the output drives a copy of the next stage's input on its own supply.
+The benches of `signoff/vecmod.toml` are `ac` (64 states by `alter`, one .ac with its operating point each), `func` (eight codes registered on CLK, one a cycle, with the logic co-simulated in Icarus through d_cosim), `wake` (EN rising at 20 ns, settled reference over 180 to 240 ns), `pd` (1 us of power-down with the logic as the kit's cells of its synthesised netlist), `p1db`, `step` (code steps 10 to 11 and 15 to 16), `frontend` (bias, buffer and filter into the array's gate load), `gm` (an .op at code 9 of every gm device's current, with the core opened in place so that it stays on the schematic) and `stab` (each local loop of the bias opened at one gate, with the buffer, the filter and the array's gates as its load). Every deck that instantiates `vm_core` simulates its extracted netlist. `signoff/core.toml` runs `core`, the `ac` deck with the extracted core and the blocks around it as fixtures, and `iqcap`, which reads the extracted capacitance of the filter outputs. Signals and clocks enter through a real source impedance with real edges, and the output drives a copy of the next stage's input on its own supply.
 
 ## References
 
