@@ -103,7 +103,7 @@ proc nominal {corner name} {
 }
 
 puts "Runs in $spec: $samples fixed-seed samples a corner (seeds 1 to $samples) and a nominal ac run,\
-    on the [lindex $netlists 0]."
+    which the sign-off tool lists as run on the [lindex $netlists 0]."
 puts ""
 puts "### RMS phase error (deg), worst of the three channel frequencies"
 puts ""

@@ -93,7 +93,7 @@ set good [tree good]
 lassign [record $good] code output
 
 test record-1.1 {the record runs} -body {
-    list $code [string match "*3 fixed-seed samples a corner*on the schematic.*" $output]
+    list $code [string match "*3 fixed-seed samples a corner*which the sign-off tool lists as run on the schematic.*" $output]
 } -result {0 1}
 
 # mean 2.7, sigma sqrt(6.14 / 2), and sqrt(28.01 / 3 - 0.36) from mismatch
