@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, and again from a reading of the plan and the specification. Each finding below is named by its identifier, with the failing case, its severity, the fix, and the test or run that covers it. Figures come from the schematic (the leaf cells' xschem netlists, no layout yet) and name the run that made them.
+The plan was reviewed before any design work by reviewers who had no part in it, and again from a reading of the plan and the specification. Each finding below is named by its identifier, with the failing case, its severity, the fix, and the test or run that covers it. Figures name the run that made them. CI is the clean-clone run of commit d115087 on 2026-12-20, in which the polyphase filter and the 62 cells are extracted from their layout (capacitance only) and the other blocks are schematics.
 
 First review
 ------------
@@ -19,42 +19,42 @@ First review
      - Power-down at ff, 1.89 V, 85 C with CLK running at 50 MHz: twelve flip-flops clocked in power-down draw about 14 uA against the 2 uA limit.
      - high
      - EN gates CLK in a latch-based clock gate at the root of the clock net (``vm_clock_gate``). A code presented while EN is low loads on the first edge after EN rises.
-     - ``pd`` at ff with CLK at 50 MHz and CODE counting on every cycle, the logic as the kit's cells of its synthesised netlist (row ``pd_current``): 0.41 uA in the CI run of 2026-12-20.
+     - ``pd`` at ff with CLK at 50 MHz and CODE counting on every cycle, the logic as the kit's cells of its synthesised netlist (row ``pd_current``): 0.41 uA in CI.
    * - DR-2
      - The buffer's real load is the filter's input impedance, so the gain chain comes out near -10 dB at ff.
      - high
-     - Filter stages of 350 ohm, buffer at 2 mA a side (27 mS), coupling of 1.53 pF, at most 50 fF of wiring on each filter output, 60 uA cells, RD = 3 RL.
-     - ``ac`` at every corner with mismatch (row ``avg_gain``, -3.48 dB at worst, at ff, in the CI run of 2026-12-20), and ``frontend``, a .ac of the bias, buffer and filter into 31 gm gates and 50 fF on each output, at every corner (own row ``image_ratio``).
+     - Filter stages of 350 ohm, buffer at 2 mA a side (27 mS), coupling of 1.53 pF, at most 50 fF of wiring on each filter output, 60 uA cells, RD = 3 RL. Later the filter went to 331 ohm and RD to 2.25 RL, for reasons that the design notes give, and each filter output carries 56.8 fF extracted.
+     - ``ac`` at every corner with mismatch (row ``avg_gain``, -5.15 dB at worst, at ff, in CI, after extraction took 2.5 to 3.5 dB), and ``frontend``, a .ac of the bias, buffer and filter into 31 gm gates and 50 fF on each output, at every corner (own row ``image_ratio``).
    * - DR-3
      - Wake-up at ss: the buffer's tail turns on after the shorts across RG are released, its output step pulls the gm gates down, and RG recharges them slowly.
      - high
      - One signal (FC) releases every fast-charge short together, from a timer that ends after the bias lines and the buffer outputs have settled (43 ns at tt, 52 ns at ss in scratch runs). Each line's fast charge is a scaled copy of its own generator, so it settles at the line's level and does not overshoot.
-     - ``wake`` at every corner (row ``wake_time``, 53.3 ns at worst, at ss, in the CI run of 2026-12-20), which saves VG, VIN, VCAS, NB, FC, the buffer outputs and the gm gates.
+     - ``wake`` at every corner (row ``wake_time``, 53.3 ns at worst, at ss, in CI), which saves VG, VIN, VCAS, NB, FC, the buffer outputs and the gm gates.
    * - DR-4
      - Code step 10 to 11 at ss: a late-rising switch gate lets the switch source fall until the cascode leaves saturation, and the charge lands on VCAS.
      - medium
      - ``vm_drv`` drives every line with a strong hvt pull-up and a weak pull-down, so the new switch is on before the old one lets go. VCAS carries 10.2 pF.
-     - ``step`` at every corner, code steps 10 to 11 and 15 to 16 (own rows ``switch_source`` at least 0.55 V, ``vcas_step`` and ``vg_step`` at most 5 mV). The CI run of 2026-12-20 gives 0.66 V, 0.41 mV and 0.09 mV at worst. The first run at ss found 0.40 V, which the design notes explain.
+     - ``step`` at every corner, code steps 10 to 11 and 15 to 16 (own rows ``switch_source`` at least 0.55 V, ``vcas_step`` and ``vg_step`` at most 5 mV). CI gives 0.69 V, 1.50 mV and 0.09 mV at worst, and 0.66 V at ss and 85 C (own row ``switch_source_hot``). The first run at ss found 0.40 V, which the design notes explain.
    * - DR-5
      - The LVT followers put OUTP near 0.77 V at tt and lower at ss, which a DC-coupled next stage cannot take.
      - high
      - The load copy is AC-coupled and biased on its own (1 pF MIM, 20 kOhm to 1.0 V, LVT follower with a 250 uA sink, 20 fF).
-     - ``ac`` prints OUTP's DC in every state (own row ``output_dc_spread`` at most 10 mV): 0.59 V at tt, within 2.0 mV across the states at every corner in the CI run of 2026-12-20.
+     - ``ac`` prints OUTP's DC in every state (own row ``output_dc_spread`` at most 10 mV): 0.59 V at tt, within 1.1 mV across the states at every corner in CI.
    * - DR-6
      - A diode-connected VG replica runs at another drain voltage than the gm devices, so the cells run 12 to 35% under their current.
      - medium
      - The replica has its own cascode on VCAS.
-     - ``gm``, an .op at code 9 with the core opened in place, so that it stays on the schematic once the core is extracted, prints every gm device's current and the replica's (own row ``gm_follows_replica``, the cells' mean within 5% of the replica, nominal at every corner). In ``signoff sim signoff/vecmod.toml gm --corner tt,ss,ff --samples 0`` the cells' mean is 31.89 uA at tt, 28.66 uA at ss and 35.22 uA at ff, within 1.9% of the replica, and a copy of ``vm_bias`` with the replica diode-connected and uncascoded reads 20 to 28% under it. The mirror runs 6% high at tt and 17% high at ff, which the gain rows absorb. With mismatch the replica is a single unit device and moves the cells' mean by about 11% between samples, as the mismatch record explains.
+     - ``gm``, an .op at code 9 with the core opened in place, so that it stays on the schematic once the core is extracted, prints every gm device's current and the replica's (own row ``gm_follows_replica``, the cells' mean within 5% of the replica, nominal at every corner). In CI the cells' mean is within 0.36, -0.58 and 1.92% of the replica at tt, ss and ff, and in a scratch copy of ``vm_bias`` with the replica diode-connected and uncascoded it read 20 to 28% under it. The mirror runs 6% high at tt and 15% high at ff (31.8 and 34.6 uA a replica unit in CI), which the gain rows absorb. The replica is now eight units, so that its own mismatch moves the cells' mean by about 5% between samples and not 11%, as the mismatch record explains.
    * - DR-7
      - A 600 ns wake-up transient takes about 10 minutes a corner.
      - low
      - ``wake`` runs to 400 ns, with EN at 20 ns and its settled reference over 300 to 400 ns. Transients use KLU and a 20 ps step limit.
-     - The run times of the whole CI run, in ``build/signoff/vecmod``. In the last CI run of 2026-12-20, with eight runs at once, ``wake`` took 281 to 301 s a corner and ``func`` 291 to 327 s, under the 6 minutes allowed but not by much, and the whole CI run 18.5 minutes. Alone on a core, ``wake`` takes 4.3 minutes and ``func`` 3.3 minutes at tt.
+     - The run times of CI, in the README. With the core extracted and eight runs at once, ``wake`` took 131 to 140 s a corner and ``func`` 97 to 104 s, against 9 minutes allowed, and the whole run 9.1 minutes (3,229 CPU-seconds). ``wake`` now runs to 240 ns and ``func`` to 170 ns, as the design notes explain.
    * - DR-8
      - -8 dBm input compression needs about 0.33 V of buffer overdrive, which costs 6 dB of gain.
      - low
      - The stretch row is printed and not aimed at. The gain budget takes precedence.
-     - ``p1db`` at tt (stretch row ``ip1db``): -14.4 dBm in the CI run of 2026-12-20, missed and printed.
+     - ``p1db`` at tt (stretch row ``ip1db``): -14.4 dBm in CI, missed and printed.
 
 Second review
 -------------
@@ -78,3 +78,43 @@ Second review
      - medium
      - Not built yet. The model's table will be measured by switching each bit between POS and NEG while the other bits keep 31 to 44 cells on, taking half the difference as the bit's response.
      - On the pending list under ``vecmod:spec:model_match``.
+
+Review of the drawn core
+------------------------
+
+Before the core was drawn, the plan, the specification and the first circuit were read again for faults of the drawn and extracted core, its sign-off and the model. RV-1 comes from the mismatch samples of the first circuit's CI run. The figures below are on the extracted core (capacitance only) unless they say otherwise, and CI means the clean-clone run of commit d115087 on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 32 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - With I and Q cells interleaved, the I and Q filter outputs run side by side across the array. 11 fF from IN to QP raises the image ratio at tt from 1.28% to 2.7%.
+     - high
+     - The output trunks run on metal4 with a VSS line between the I and Q trunks, and a grounded metal3 patch lies under every place where a trunk crosses other lines. Short trim extensions equalise the four outputs' extracted totals, the ring's wrap-around from A0 to QN included.
+     - ``iqcap`` in ``signoff/core.toml`` reads the extracted netlist (own rows ``iq_coupling``, at most 2 fF, and ``output_cap_balance``, at most 1.5 fF): 0.363 fF and 0.038 fF in CI, on totals of 56.8 fF. The image ratio on the extracted array is held by ``image_ratio_array`` with eight samples at every corner, ``image_ratio_hot`` at ss and 85 C, and ``image_ratio`` in ``frontend``.
+   * - LR-2
+     - CI took about 38 minutes on 8 cores (219 CPU-minutes), with ``ac`` computing 168 points a state, faults rerunning whole transients, and an extracted netlist still to come.
+     - high
+     - ``ac`` solves one operating point a state (``keepopinfo``), which took the run at tt from 80 to 44 s. Three single-frequency analyses would each solve the operating point again, so it keeps the one sweep whose grid holds all three frequencies. ``func`` registers a code every cycle over 170 ns and ``wake`` stops at 240 ns, with the figures unchanged. The Q-axis fault aims at ``core_phase_tt`` (one ``ac`` run at tt) and the layout fault at LVS. The extracted slowdown was measured at tt before the layout key went in, with other runs sharing the machine during the extracted ones: ``ac`` 44 to 60 s with the core as drawn, and ``func`` 63 to 83 s and ``wake`` 77 to 102 s with the first drawing.
+     - The run times and the CPU time of CI, in the README.
+   * - LR-3
+     - ``ac_post.tcl`` and ``step_post.tcl`` need the gm devices and the cells' inner nets by their schematic names, which extraction does not keep.
+     - medium
+     - ``gm`` opens ``vm_core`` in place and stays on the schematic, and prints every gm device's current. ``step`` reads the switch sources of the first cell of each bit, which the layout script labels in the top cell, and saves both their schematic and extracted names.
+     - ``gm`` at every corner (own row ``gm_follows_replica``) and ``step`` at every corner and at ss and 85 C (own rows ``switch_source``, ``switch_source_hot``, ``vcas_step``, ``vg_step``), all with the extracted core in place.
+   * - LR-4
+     - Magic's generator draws res_high_po only at the kit's five widths, so the filter's 4 um resistors would have come out at 241 instead of 350 ohm.
+     - medium
+     - Every res_high_po of every block is re-sized to a kit width as one instance, the filter's to 5.73 um. The filter's resistors later went to 331 ohm, 5.73 x 4.55 um, to centre the filter for the extracted capacitance (design notes).
+     - LVS of the drawing in ``signoff/core.toml`` (644 devices match). On the schematic after re-sizing, ``frontend`` gave 1.26% at ss and 85 C and 1.05% at ff and -40 C. On the extracted core, ``make crossings`` gives 0.51 to 1.28% over the five crossings (``doc/crossings.md``).
+   * - RV-1
+     - The 124 gm devices spread by 10 to 12% within a sample, and their mean moved from 27.0 to 35.8 uA between samples because one replica device sets it. Eight samples showed at most 0.85 degrees, and the tail was unknown.
+     - medium
+     - ``make mc`` takes 30 samples at each corner and ``doc/mismatch.md`` records them. The unit gm devices keep their size, because mismatch adds 0.41 to 0.51 degrees against the 1.2 that the budget gives it. The replica is now eight units, which took the spread of the array's mean current from 10 to 12.5% to 4.5 to 5.9%.
+     - ``make mc`` (90 samples, worst 1.12 degrees, none above 2.5), and in CI the eight samples of every ``ac`` row at each corner.

@@ -14,39 +14,55 @@ holdcurrent_vecmod is a 6-bit vector-modulator phase shifter for 2.40 to 2.4835 
 
 ## Results
 
-Every figure below comes from the schematic: the leaf cells' xschem netlists with junction areas and estimated wire loads, no layout. They are from `signoff run signoff/vecmod.toml` in the whole CI run (`.ci/run` on a clean clone) of 2026-12-20, with eight fixed-seed mismatch samples at each corner for the `ac` rows. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high passives) and ff (1.89 V, 85 C, low passives).
+The polyphase filter and the 62 cells are drawn together as `vm_core` (130 x 192 um, `doc/vm_core_layout.png`), and every figure in the first column of each pair below comes from its extracted netlist, with capacitance only and no wire resistance, and the blocks around it as schematics with estimated wire loads. These figures are from the whole CI run (`.ci/run` on a clean clone of commit d115087) of 2026-12-20, with eight fixed-seed mismatch samples at each corner for the `ac` rows. The figures in parentheses come from the schematic alone (the core's xschem and SPICE netlists with estimated wire loads), from `signoff sim signoff/vecmod.toml ac func wake pd p1db step frontend stab gm --schematic` of the same night at commit 27ce2ae, whose circuits are the same. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high passives) and ff (1.89 V, 85 C, low passives).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| RMS phase error, worst of 2.40/2.44/2.4835 GHz (deg) | at most 4.0 | 0.59 to 0.85 | 0.41 to 0.59 | 0.37 to 0.51 |
-| RMS gain error, worst frequency (dB) | at most 1.0 | 0.09 to 0.13 | 0.07 to 0.10 | 0.06 to 0.09 |
-| Average gain at 2.44 GHz (dB) | at least -10 | -1.98 to 0.01 | -0.39 to 1.86 | -3.48 to -1.55 |
-| Supply current spread over 64 states (%) | at most 3 | 0.04 to 0.26 | 0.01 to 0.30 | 0.09 to 0.30 |
-| Wake-up time (ns) | at most 150 | 44.7 | 53.3 | 38.1 |
-| Power-down current (uA) | at most 2 | | | 0.41 |
-| Enabled power (mW) | at most 22 | 17.9 | | |
-| Function, largest step error of 8 registered codes (deg) | at most 5.625 | 1.02 | 0.45 | 0.32 |
-| Stretch: RMS phase error (deg) | at most 2.5 | 0.85 | 0.59 | 0.51 |
-| Stretch: input 1 dB compression (dBm) | at least -8 | -14.4 (missed) | | |
+| RMS phase error, worst of 2.40/2.44/2.4835 GHz (deg) | at most 4.0 | 0.57 to 0.85 (0.55 to 0.78) | 0.36 to 0.81 (0.34 to 0.56) | 0.42 to 0.69 (0.50 to 0.63) |
+| RMS gain error, worst frequency (dB) | at most 1.0 | 0.09 to 0.14 (0.09 to 0.12) | 0.07 to 0.13 (0.06 to 0.09) | 0.07 to 0.12 (0.08 to 0.10) |
+| Average gain at 2.44 GHz (dB) | at least -10 | -3.84 to -2.73 (-0.49 to 0.55) | -2.28 to -0.97 (1.26 to 2.47) | -5.15 to -4.18 (-2.12 to -1.13) |
+| Supply current spread over 64 states (%) | at most 3 | 0.04 to 0.08 (0.03 to 0.08) | 0.02 to 0.04 (0.01 to 0.04) | 0.08 to 0.13 (0.07 to 0.13) |
+| Wake-up time (ns) | at most 150 | 45.1 (45.1) | 53.3 (53.3) | 38.5 (38.5) |
+| Power-down current (uA) | at most 2 | | | 0.41 (0.41) |
+| Enabled power (mW) | at most 22 | 18.4 (18.3) | | |
+| Function, largest step error of 8 registered codes (deg) | at most 5.625 | 1.02 (1.01) | 0.40 (0.47) | 0.40 (0.68) |
+| Phase margin of the bias loops (deg) | at least 60 | 109.9 | 79.9 | 112.6 |
+| Stretch: RMS phase error (deg) | at most 2.5 | 0.85 (0.78) | 0.81 (0.56) | 0.69 (0.63) |
+| Stretch: input 1 dB compression (dBm) | at least -8 | -14.4, missed (-14.3) | | |
 
-The project's own rows keep cases of the design review as gates. In the same run they read as follows.
+Ranges are over the eight mismatch samples. The wake-up time moves in steps of one period of 2.44 GHz (0.41 ns), which is why the two columns agree. The phase margins come from `stab`, whose loops lie in `vm_bias` and stay on the schematic. The input compression point is a stretch row that the design does not aim at, because the overdrive it needs would cost the buffer 6 dB of gain. Extraction costs 2.5 to 3.5 dB of average gain, mostly in the summing lines (142 fF each) and the filter outputs (56.8 fF each), and leaves the phase error where mismatch puts it. The rows of the real-number model, the logic's own bench and its OpenROAD flow are not built yet and stand in `signoff/pending`, which CI prints.
+
+`signoff/core.toml` signs the drawn core off on its own: DRC and LVS are clean (644 devices and 44 ports match), and its `core` bench, the `ac` deck with the extracted core between its own buffer and summing stage, gives an RMS phase error of 0.59, 0.33 and 0.38 degrees at tt, ss and ff without mismatch (row `core_rms_phase_err`, at most 4.0). Both planted faults of that configuration are caught, the Q steering lines crossed (`core_phase_tt`) and two steering taps exchanged in the layout script (LVS). Its last line in the CI run was SIGNOFF PASS.
+
+The project's own rows keep cases of the design reviews and the corner crossings as gates. In the same runs they read as follows.
 
 | Own row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Output DC across the 64 states (mV) | at most 10 | 1.2 | 0.6 | 2.0 |
-| Lowest switch source over code steps 10 to 11 and 15 to 16 (V) | at least 0.55 | 0.75 | 0.66 | 0.87 |
-| Largest step on VCAS over those steps (mV) | at most 5 | 0.34 | 0.24 | 0.41 |
-| Largest step on VG over those steps (mV) | at most 5 | 0.08 | 0.09 | 0.07 |
-| Polyphase filter image ratio (%) | at most 2 | 1.28 | 0.53 | 0.34 |
+| Output DC across the 64 states (mV) | at most 10 | 0.57 (0.51) | 0.23 (0.21) | 1.11 (1.01) |
+| Lowest switch source over code steps 10 to 11 and 15 to 16 (V) | at least 0.55 | 0.82 (0.83) | 0.69 (0.71), at 85 C 0.66 (0.67) | 0.95 (0.96) |
+| Largest step on VCAS over those steps (mV) | at most 5 | 1.40 (0.46) | 1.20 (0.38) | 1.50 (0.58) |
+| Largest step on VG over those steps (mV) | at most 5 | 0.09 (0.09) | 0.08 (0.09) | 0.09 (0.08) |
+| Filter image ratio on the array, eight samples (%) | at most 2 | 1.14 to 1.55 | 0.23 to 0.46, at 85 C 1.00 | 0.43 to 0.62 |
+| Filter image ratio in `frontend`, code 9 (%) | at most 2 | 1.23 | 0.31 | 0.51 |
+| Mean gm current against the replica's (%) | within 5 | 0.36 | -0.58 | 1.92 |
+| Extracted I to Q coupling of the filter outputs (fF) | at most 2 | 0.363 | | |
+| Spread of the four filter outputs' extracted totals (fF) | at most 1.5 | 0.038 | | |
 
-Ranges are over the eight mismatch samples. The input compression point is a stretch row that the design does not aim at, because the overdrive it needs would cost the buffer 6 dB of gain. The rows of the real-number model, the logic's own bench and its OpenROAD flow are not built yet and stand in `signoff/pending`, which CI prints.
+`gm` stays on the schematic by design. Over the 30 samples a corner of `make mc`, which `doc/mismatch.md` records, the 124 gm devices spread by 11 to 14% (one sigma) within a sample, and the mean of a sample by 4.5 to 5.9% between samples, and no sample's RMS phase error exceeds 1.12 degrees.
 
-The bias loops' phase margins (row `bias_stability`, at least 60 degrees) come from separate `signoff sim signoff/vecmod.toml stab --corner C --samples 0` runs on the schematic, not from that CI run.
+The CI run took 9 minutes 8 seconds on 8 cores and 3,229 CPU-seconds (3,202 of user and 27 of system time), with the benches of each configuration run in parallel. A run of each bench, with eight at once, took:
 
-| Loop | tt | ss | ff |
-|---|---|---|---|
-| VG replica, enabled (deg) | 103.6 | 105.3 | 102.4 |
-| Fast-charge copy, FC asserted (deg) | 125.7 | 80.0 | 140.2 |
+| Bench | Seconds a run |
+|---|---|
+| `ac` (extracted core) | 35 to 94 |
+| `core` (extracted core) | 67 to 75 |
+| `func` | 97 to 104 |
+| `wake` | 131 to 140 |
+| `pd` | 81 |
+| `p1db` | 107 |
+| `step` | 55 to 62 |
+| `frontend` | 6 to 13 |
+| `stab`, `gm`, `iqcap` | 3 or less |
 
 ## Ports
 
