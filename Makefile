@@ -47,7 +47,7 @@ ac: all
 	SIGNOFF_DIR=$(AC_RUN) tclsh benches/ac_post.tcl
 
 # everything CI runs
-check: all test signoff pending
+check: all test em signoff pending
 
 signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

@@ -15,8 +15,15 @@ build/layout/vm_core.gds: layout/vm_core.tcl
 	@if grep -i "error\|illegal\|can't\|cannot" build/layout/vm_core.log; then rm -f $@; exit 1; fi
 	@test -s $@ || { tail -20 build/layout/vm_core.log; exit 1; }
 
-# Picture of the core for doc/, not part of CI
 PYTHON_EXE ?= python3
+
+# Every DC path of the core that the path list names, against half the kit's
+# electromigration limit at 90 C
+.PHONY: em
+em: build/layout/vm_core.gds layout/vm_core_paths.txt tests/em_check.py
+	$(PYTHON_EXE) tests/em_check.py $< vm_core layout/vm_core_paths.txt
+
+# Picture of the core for doc/, not part of CI
 .PHONY: layout-plot
 layout-plot: build/layout/vm_core.gds layout/plot_core.py
 	$(PYTHON_EXE) layout/plot_core.py $< doc/vm_core_layout.png
