@@ -71,4 +71,51 @@ test caps-2.7 {a net with no capacitance fails} -body {
     vmmeas::net_totals [list {IP VSS 1e-15}] {IP QP}
 } -returnCodes error -result {net_totals: no capacitance on QP}
 
+# Ground pieces of a resistive extraction
+
+proc pieces_lines {} {
+    vmmeas::subckt_lines {
+.subckt core IP VSS
+Rw0 VSS VSS__a1 0.5
+Rw1 VSS__a1 VSS__a2 2.0
+Rw2 VSS__a2 VSS__a3 250k
+Rw3 VSS__a3 VSS__a4 1.0
+Rw4 VSS__a4 VSS 3.2meg
+Rw5 IP IP__b1 40
+X0 d1 IP__b1 VSS__a2 VSS__a1 sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X1 VSS__a4 IP d2 VSS__a3 sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X2 d3 IP VSS__a1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+C0 VSS__a5 IP 1f
+.ends
+} core
+}
+
+test ground-1.1 {every piece of a net, its own node included} -body {
+    lsort [vmmeas::net_pieces [pieces_lines] VSS]
+} -result {VSS VSS__a1 VSS__a2 VSS__a3 VSS__a4 VSS__a5}
+
+test ground-1.2 {pieces joined only through resistors above the limit} -body {
+    lmap group [vmmeas::isolated_pieces [pieces_lines] VSS] {lsort $group}
+} -result {{VSS__a3 VSS__a4} VSS__a5}
+
+test ground-1.3 {a higher limit joins them} -body {
+    vmmeas::isolated_pieces [pieces_lines] VSS 1e7
+} -result {VSS__a5}
+
+test ground-1.4 {devices of one model gated by a net's pieces} -body {
+    vmmeas::gated_devices [pieces_lines] sky130_fd_pr__nfet_01v8 {IP QP}
+} -result {{d1 IP__b1 VSS__a2} {VSS__a4 IP d2}}
+
+test ground-1.5 {a net that the subcircuit does not hold fails} -body {
+    vmmeas::net_pieces [pieces_lines] VDD
+} -returnCodes error -result {net_pieces: no node of VDD}
+
+test ground-1.6 {no device on the gates fails} -body {
+    vmmeas::gated_devices [pieces_lines] sky130_fd_pr__nfet_01v8 {QP QN}
+} -returnCodes error -result {gated_devices: no sky130_fd_pr__nfet_01v8 with its gate on QP, QN}
+
+test ground-1.7 {a resistor without a value fails} -body {
+    vmmeas::isolated_pieces [vmmeas::subckt_lines ".subckt core VSS\nRw0 VSS VSS__a1\n.ends\n" core] VSS
+} -returnCodes error -result {isolated_pieces: resistor line 'Rw0 VSS VSS__a1' has no value}
+
 cleanupTests

@@ -116,3 +116,107 @@ proc ::vmmeas::net_totals {capacitors nets} {
 proc ::vmmeas::InSet {net nets} {
     expr {[lsearch -exact -nocase $nets $net] >= 0}
 }
+
+# Pieces of one net in a resistive extraction: the net itself and every
+# NET__suffix node that an element of the subcircuit touches
+proc ::vmmeas::net_pieces {lines net} {
+    set pieces [dict create]
+    foreach line [lrange $lines 0 end-1] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        set nodes [expr {$first eq ".subckt" ? [lrange $words 2 end] : [ElementNodes $words]}]
+        foreach node $nodes {
+            if {[string equal -nocase $node $net] || [string match -nocase ${net}__* $node]} {
+                dict set pieces $node 1
+            }
+        }
+    }
+    if {![dict size $pieces]} {
+        error "net_pieces: no node of $net"
+    }
+    dict keys $pieces
+}
+
+# Pieces of a net that reach the net's own node only through resistors above
+# limit ohms, grouped as they join each other below it
+proc ::vmmeas::isolated_pieces {lines net {limit 1e5}} {
+    set pieces [net_pieces $lines $net]
+    if {[lsearch -exact -nocase $pieces $net] < 0} {
+        error "isolated_pieces: $net has pieces but no node of its own"
+    }
+    foreach piece $pieces {
+        set parent([string tolower $piece]) [string tolower $piece]
+    }
+    foreach line [lrange $lines 1 end-1] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase r* [lindex $words 0]]} continue
+        if {[llength $words] < 4} {
+            error "isolated_pieces: resistor line '$line' has no value"
+        }
+        lassign $words name a b value
+        set a [string tolower $a]
+        set b [string tolower $b]
+        if {![info exists parent($a)] || ![info exists parent($b)]} continue
+        if {[spice_value $value] > $limit} continue
+        set parent([Root parent $a]) [Root parent $b]
+    }
+    set main [Root parent [string tolower $net]]
+    set groups [dict create]
+    foreach piece $pieces {
+        set root [Root parent [string tolower $piece]]
+        if {$root ne $main} {
+            dict lappend groups $root $piece
+        }
+    }
+    dict values $groups
+}
+
+# Gate, drain and source nodes of every transistor of one model whose gate is
+# a piece of one of the given nets, as {drain gate source} triples
+proc ::vmmeas::gated_devices {lines model gateNets} {
+    set devices {}
+    foreach line [lrange $lines 1 end-1] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $words 0]]} continue
+        set nodes [ElementNodes $words]
+        if {[llength $nodes] != 4 || ![string equal -nocase [lindex $words 5] $model]} continue
+        lassign $nodes drain gate source
+        foreach net $gateNets {
+            if {[string equal -nocase $gate $net] || [string match -nocase ${net}__* $gate]} {
+                lappend devices [list $drain $gate $source]
+                break
+            }
+        }
+    }
+    if {![llength $devices]} {
+        error "gated_devices: no $model with its gate on [join $gateNets {, }]"
+    }
+    return $devices
+}
+
+# Nodes of an element line: a subcircuit call's words up to its model, the
+# first two of R and C elements
+proc ::vmmeas::ElementNodes {words} {
+    set kind [string tolower [string index [lindex $words 0] 0]]
+    switch -- $kind {
+        r - c {return [lrange $words 1 2]}
+        x {
+            set nodes {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} break
+                lappend nodes $word
+            }
+            return [lrange $nodes 0 end-1]
+        }
+        default {return {}}
+    }
+}
+
+proc ::vmmeas::Root {parentName node} {
+    upvar 1 $parentName parent
+    while {$parent($node) ne $node} {
+        set parent($node) $parent($parent($node))
+        set node $parent($node)
+    }
+    return $node
+}

@@ -5,7 +5,8 @@ namespace eval ::vmmeas {
         sigma statistics count_above correlation read_figures read_counts read_values \
         read_raw plots_named bench_plots vector scale frequency_index ac_response state_responses \
         sine_fit wake_time phase_errors rms_errors step_error_max worst image_pct \
-        spice_value subckt_lines subckt_capacitors coupling net_totals double_injection phase_margin \
+        spice_value subckt_lines subckt_capacitors coupling net_totals net_pieces isolated_pieces gated_devices \
+        double_injection phase_margin \
         noise_figure noise_plot_figure bit_response largest_difference half_range envelope wake_fit \
         sta_paths sta_worst route_violations
     variable home [file dirname [file normalize [info script]]]
