@@ -61,6 +61,11 @@ All procedures are in the namespace `::vmmeas`. Angles are in degrees and wrappe
 | `sta_worst path` | dict `setup_ns`, `hold_ns`, `worst_ns`, their endpoints, and the counts `setup_paths`, `hold_paths`, `gating_setup`, `gating_hold`, `borrowing` |
 | `route_violations log ?drc_report?` | the detailed router's last violation count, checked against the markers of its DRC report when one is given |
 | `read_values path` | the rows of the sign-off tool's `values.csv`, each a dict `row`, `where`, `value`, `unit`, `netlist` |
+| `subckt_lines text name` | the lines of one subcircuit, continuations joined, from `.subckt` to `.ends` |
+| `subckt_capacitors text subckt`, `coupling capacitors first second`, `net_totals capacitors nets` | the C elements as `{node node farads}`, the summed capacitance between two sets of nets, each net's total |
+| `net_pieces lines net` | the net's own node and its `NET__` pieces in a resistive extraction |
+| `isolated_pieces lines net ?limit 1e5?` | groups of pieces that reach the net's own node only through resistors above `limit` ohms |
+| `gated_devices lines model gate_nets` | `{drain gate source}` of each transistor of that model whose gate is a piece of one of the nets |
 | `finite values caller` | nothing, or an error naming the caller and the first value that is not a finite number |
 | `bit_response positive negative` | half the difference of two responses (dicts with `gain_db` and `phase_deg`) as `{re im}` |
 | `largest_difference a b ?-wrap?` | dict `value`, `index`, `difference` of the largest magnitude of a - b (wrapped to degrees with `-wrap`) |
