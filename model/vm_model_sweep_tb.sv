@@ -4,7 +4,7 @@
 module vm_model_sweep_tb;
 
     logic       CLK = 1'b0;
-    logic       RST_N = 1'b0;
+    logic       RST_N = 1'b1;
     logic       EN = 1'b0;
     logic [5:0] CODE = 6'd0;
     logic       SI, SQ;
@@ -39,8 +39,9 @@ module vm_model_sweep_tb;
             $fatal(1, "cannot open %s", sweep_path);
         $fwrite(file, "# code, steering bits, and out/in of the model at %g Hz\n", frequency_hz);
 
-        #25;
-        RST_N = 1'b1;
+        // Reset after time zero, so that the register's process sees an edge
+        #2 RST_N = 1'b0;
+        #23 RST_N = 1'b1;
         EN = 1'b1;
 
         // wait out the wake-up, in steps of one clock period

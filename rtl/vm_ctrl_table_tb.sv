@@ -4,7 +4,7 @@
 module vm_ctrl_table_tb;
 
     logic       CLK = 1'b0;
-    logic       RST_N = 1'b0;
+    logic       RST_N = 1'b1;
     logic       EN = 1'b0;
     logic [5:0] CODE = 6'd0;
     logic       SI, SQ;
@@ -25,12 +25,22 @@ module vm_ctrl_table_tb;
             $fatal(1, "cannot open %s", path);
         $fwrite(file, "# code SI MI SQ MQ\n");
 
-        #25;
-        RST_N = 1'b1;
-        EN = 1'b1;
+        // Reset after time zero, so that the register's process sees an edge
+        #2 RST_N = 1'b0;
+        #23 RST_N = 1'b1;
 
+        // The register is clocked only when the decoded state changes, and
+        // after reset it already holds code 0's state. Code 32 is loaded
+        // first, so that the row of code 0 also comes from the decoder.
+        EN = 1'b1;
+        CODE = 6'd32;
+        @(posedge CLK) #5;
+
+        // Each code is presented 5 ns after an edge, which leaves the
+        // decoder and the comparison most of a cycle to settle in the
+        // gate-level run, and read 5 ns after the edge that loads it.
         for (int code = 0; code < 64; code++) begin
-            @(negedge CLK) CODE = code;
+            CODE = code;
             @(posedge CLK) #5;
             // Icarus returns 1 from $isunknown on a concatenation even when
             // every bit is known, so the test reduces the bits with XOR.
