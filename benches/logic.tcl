@@ -68,17 +68,23 @@ foreach line [split [read $chan] \n] {
 }
 close $chan
 
-if {[catch {vmmeas::read_counts $bench_log {checks model_checks zero_checks failures}} bench]} {
+set bench_figures {checks model_checks zero_checks pulse_checks idle_cycles idle_clock_pulses failures}
+if {[catch {vmmeas::read_counts $bench_log $bench_figures} bench]} {
     fail $bench
 }
 if {[catch {vmmeas::read_counts $reset_log {reset_samples x_after_reset}} reset]} {
     fail $reset
 }
-if {[dict get $bench checks] == 0 || [dict get $reset reset_samples] == 0} {
-    fail "a testbench ran no checks"
+foreach name {checks pulse_checks idle_cycles} {
+    if {[dict get $bench $name] == 0} {
+        fail "the testbench reports $name = 0"
+    }
+}
+if {[dict get $reset reset_samples] == 0} {
+    fail "the reset test ran no checks"
 }
 
-foreach name {checks model_checks zero_checks failures} {
+foreach name $bench_figures {
     puts "$name = [dict get $bench $name]"
 }
 foreach name {reset_samples x_after_reset} {

@@ -8,7 +8,10 @@
 // vm_ctrl with it just after each edge and just before the next. While EN
 // has been high long enough for the model to wake, it also checks the
 // model's phase and gain against the ideal lag of the registered code, and
-// while EN is low it checks that the output is zero.
+// while EN is low it checks that the output is zero. The register's own clock
+// (the gated clock inside vm_ctrl) must pulse exactly once on an edge that
+// changes the registered state and never otherwise, and its pulses over four
+// stretches of held code with EN high are printed as idle_clock_pulses.
 module vm_ctrl_tb;
 
     localparam real PERIOD_NS = 20.0;
@@ -29,6 +32,10 @@ module vm_ctrl_tb;
 
     localparam logic [11:0] RESET_STATE = {1'b0, 5'd31, 1'b0, 5'd0};
 
+    // Each held stretch is longer than the model's wake-up
+    localparam int IDLE_CYCLES = 25;
+    localparam int IDLE_STRETCHES = 4;
+
     logic       CLK = 1'b0;
     logic       RST_N = 1'b1;
     logic       EN = 1'b0;
@@ -45,7 +52,17 @@ module vm_ctrl_tb;
     int failures = 0;
     int model_checks = 0;
     int zero_checks = 0;
+    int pulse_checks = 0;
     string table_path;
+
+    // Register clock pulses, and those expected on the latest edge of CLK
+    // (-1 while reset is asserted, where they are not checked)
+    int   register_pulses = 0;
+    int   pulses_checked = 0;
+    int   pulses_expected = -1;
+    logic holding = 1'b0;
+    int   idle_cycles = 0;
+    int   idle_clock_pulses = 0;
 
     vm_ctrl dut (.*);
 
@@ -86,10 +103,20 @@ module vm_ctrl_tb;
         if (!RST_N) begin
             expected <= RESET_STATE;
             expected_code <= 0;
+            pulses_expected <= -1;
         end else if (EN) begin
             expected <= ideal_state(CODE);
             expected_code <= CODE;
+            pulses_expected <= ideal_state(CODE) != expected;
+        end else begin
+            pulses_expected <= 0;
         end
+
+    always @(posedge dut.clock_gated) begin
+        register_pulses++;
+        if (holding)
+            idle_clock_pulses++;
+    end
 
     always @(posedge EN)
         enabled_at = $realtime;
@@ -109,6 +136,20 @@ module vm_ctrl_tb;
         if ({SI, MI, SQ, MQ} !== expected)
             fail($sformatf("%s: register holds %s, expected %s (code %0d)", where,
                            state_text({SI, MI, SQ, MQ}), state_text(expected), expected_code));
+    endtask
+
+    // Register clock pulses since the last check, one edge of CLK apart
+    task automatic check_pulses(input string where);
+        int pulses;
+        pulses = register_pulses - pulses_checked;
+        pulses_checked = register_pulses;
+        if (pulses_expected < 0)
+            return;
+        checks++;
+        pulse_checks++;
+        if (pulses != pulses_expected)
+            fail($sformatf("%s: %0d register clock pulses, expected %0d (code %0d, EN %b)", where,
+                           pulses, pulses_expected, expected_code, EN));
     endtask
 
     // Model output against the registered code, or zero while EN is low
@@ -154,6 +195,7 @@ module vm_ctrl_tb;
             #1;
             check_register("after edge");
             check_model("after edge");
+            check_pulses("after edge");
             #17;
             check_register("before edge");
             check_model("before edge");
@@ -186,9 +228,14 @@ module vm_ctrl_tb;
         RST_N = 1'b1;
     endtask
 
-    task automatic wait_settled();
-        repeat ($rtoi(SETTLE_NS / PERIOD_NS) + 1)
-            next_cycle(0.0);
+    // CODE and EN held still from the edge that loads the code
+    task automatic hold_still();
+        next_cycle(2.0);
+        holding = 1'b1;
+        repeat (IDLE_CYCLES)
+            next_cycle(2.0);
+        holding = 1'b0;
+        idle_cycles += IDLE_CYCLES;
     endtask
 
     int seed = 20261;
@@ -207,13 +254,14 @@ module vm_ctrl_tb;
         #23;
         RST_N = 1'b1;
         present(0, 1'b1, 12.0);
-        wait_settled();
+        hold_still();
 
-        // Every code, each held for two edges
+        // Every code, each held for two edges, then the last one held
         for (int value = 0; value < 64; value++) begin
             present(value, 1'b1, 12.0);
             next_cycle(0.0);
         end
+        hold_still();
 
         // Codes on consecutive edges: all bits flipping, then a shuffled order
         foreach (order[index])
@@ -244,6 +292,10 @@ module vm_ctrl_tb;
             present(cycles * 5 + 2, 1'b1, 12.0);
             next_cycle(0.0);
         end
+        present(14, 1'b0, 12.0);
+        present(15, 1'b0, 3.0);
+        present(52, 1'b1, 12.0);
+        hold_still();
 
         // EN changing in the high phase, where a plain AND would glitch
         present(9, 1'b1, 12.0);
@@ -267,16 +319,22 @@ module vm_ctrl_tb;
         pulse_reset(3);
         present(23, 1'b0, 12.0);
         present(24, 1'b1, 12.0);
-        wait_settled();
+        hold_still();
         for (int value = 0; value < 64; value += 5)
             present(value, 1'b1, 12.0);
         next_cycle(2.0);
 
-        if (model_checks < 200 || zero_checks < 50)
-            fail($sformatf("only %0d model and %0d zero checks ran", model_checks, zero_checks));
+        if (model_checks < 200 || zero_checks < 50 || pulse_checks < 500)
+            fail($sformatf("only %0d model, %0d zero and %0d pulse checks ran",
+                           model_checks, zero_checks, pulse_checks));
+        if (idle_cycles != IDLE_STRETCHES * IDLE_CYCLES)
+            fail($sformatf("%0d held cycles, expected %0d", idle_cycles, IDLE_STRETCHES * IDLE_CYCLES));
         $display("checks = %0d", checks);
         $display("model_checks = %0d", model_checks);
         $display("zero_checks = %0d", zero_checks);
+        $display("pulse_checks = %0d", pulse_checks);
+        $display("idle_cycles = %0d", idle_cycles);
+        $display("idle_clock_pulses = %0d", idle_clock_pulses);
         $display("failures = %0d", failures);
         $finish;
     end
