@@ -93,3 +93,15 @@ EN arrives half a period after the rising edge, just as the gate's latch opens, 
 ## A reset held from time zero left the register unknown
 
 The first run of the logic bench failed four checks in its first 50 ns, with the steering register unknown. The bench held RST_N low from time zero, and a process that waits for `negedge RST_N` sees no edge in a level that starts low, so the register stayed unknown until EN rose and the clock loaded it. The bench now asserts reset at 2 ns, and the reset test at 15 ns. Silicon resets on the level, so this concerns only simulation, but every testbench of the RTL should assert reset after time zero.
+
+## The register was clocked on every edge while the code held still
+
+The review of the built IP found the steering register clocked at 50 MHz whenever EN was high, so its 48th and 49th harmonics fell at 2.40 and 2.45 GHz on the IP's supply. The logic bench now counts the rising edges of the register's clock over four held codes of 25 cycles each, and on the old RTL it counted 100 of 100 and failed 182 checks that expect no pulse without a change of state. The clock gate's enable is now EN and a difference between the decoded and the registered state, so a held code leaves only the gate's latch toggling. The count is 0 and the logic alone draws 0.345 uA instead of 14.7 uA at tt with code 9 held (a scratch deck of the routed netlist, EN high, 100 to 300 ns).
+
+## The decoder's table came from an unknown clock edge
+
+With the change-gated clock, the table writer printed the register as unknown after reset, while the gate-level netlist gave a known value. Its reset was held low from time zero, so no reset edge fired, and the register had been loaded only because Icarus takes the gated clock's step from 0 to unknown as a rising edge. With a change-gated clock the row of code 0 would also have come from the reset state instead of the decoder. The table writer and the model's sweep testbench now pulse reset after time zero, and the table writer loads code 32 first. `make table synth-check` gives the same 64 codes as before.
+
+## The comparison took most of the clock gate's setup margin
+
+The gate's enable now passes through the decoder and the 12-bit comparison, and CODE arrives 10 ns into the cycle, so at the slow Liberty corner the gate's latch borrows 5.55 of the 9.74 ns that it may borrow, and the gating setup slack on the AND fell from 7.89 to 2.83 ns (the flow's OpenSTA reports, `make all`). It is still met with the 5% derate. A faster clock or a later CODE would have to be checked again.
