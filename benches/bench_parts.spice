@@ -19,12 +19,16 @@ xn OUTN VDDL VSS vm_load_side
 
 * 50 uA into the IREF pin from a PMOS mirror on its own supply. When the IP
 * opens its IREF switch, the output device goes to triode and carries nothing.
+* The pin's line carries 2 pF, and the output branch draws its supply through
+* vout, so that a bench can read what the source gives the IP (i(v.xiref.vout)).
 .subckt vm_iref_source IREF VDDB VSS
 iset GATE VSS 50u
 xmd GATE GATE VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
-xmo IREF GATE VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1
+vout VDDB OUTS 0
+xmo IREF GATE OUTS OUTS sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+cline IREF VSS 2p
 .ends vm_iref_source
 
 * The gm gates of one filter output's 31 cells, with their cascodes and one
