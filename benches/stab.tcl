@@ -15,12 +15,15 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
-# Each loop is opened at the gate of its gm replica, where the cascode drain
+# Each VG loop is opened at the gate of its gm replica, where the cascode drain
 # drives it. The copy's loop only closes while FC is asserted, so its deck
 # holds the timer capacitor at ground, as in the first 40 ns after EN rises.
+# The reference unit's loop runs through the IREF switch into NRG and sees the
+# line's capacitance. It is printed beside the row, which holds the two VG loops.
 set loops {
-    vg_replica {device XM53 node VG fast_charge 0}
-    vg_copy {device XM58 node KVG fast_charge 1}
+    vg_replica {device XM53 node VG fast_charge 0 row 1}
+    vg_copy {device XM58 node KVG fast_charge 1 row 1}
+    iref_line {device XM21 node NRG fast_charge 0 row 0}
 }
 
 set bias [read_subckt $env(SIGNOFF_NETLIST) vm_bias]
@@ -151,7 +154,9 @@ quit
     puts "${loop}_crossover_mhz = [format %.2f [expr {1e-6 * [dict get $result crossover_hz]}]]"
     puts "${loop}_low_gain_db = [format %.2f [dict get $result low_gain_db]]"
     puts "${loop}_crossings = [dict get $result crossings]"
-    lappend margins $loop [dict get $result margin_deg]
+    if {$row} {
+        lappend margins $loop [dict get $result margin_deg]
+    }
 }
 
 set lowest [vmmeas::worst $margins smallest]
