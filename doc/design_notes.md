@@ -105,3 +105,15 @@ With the change-gated clock, the table writer printed the register as unknown af
 ## The comparison took most of the clock gate's setup margin
 
 The gate's enable now passes through the decoder and the 12-bit comparison, and CODE arrives 10 ns into the cycle, so at the slow Liberty corner the gate's latch borrows 5.55 of the 9.74 ns that it may borrow, and the gating setup slack on the AND fell from 7.89 to 2.83 ns (the flow's OpenSTA reports, `make all`). It is still met with the 5% derate. A faster clock or a later CODE would have to be checked again.
+
+## The IREF line's charge ended the fast charge early
+
+With 2 pF on the reference's line, a deck of the bias, buffer, filter and the array's gate load at tt ended FC 16.9 ns after EN instead of 44.3 ns, PB fell to 0.31 V instead of 1.07 V, and VCAS was still 60 mV high 150 ns after EN. The whole circuit read a wake-up of 38.5 ns at ss, shorter than without the line, because the early end of FC happened to suit it. In power-down the IP opens IREF, so the line charges to the reference's supply, and at EN its charge landed on NRG, which pulled PB down and charged the timer through its PB mirror. Holding the line in power-down would sink the whole reference. Now a delay of 9.3, 11.5 and 7.9 ns from ENI (tt, ss, ff) keeps the IREF switch open and NRG low, while a diode clamp that nothing mirrors drains the line, and the timer takes its 10 uA from a mirror of NRG of its own (PT) instead of PB. With 2 pF, FC now ends within 3.3 ns of its time without the line and never earlier, VIN's peak and VCAS 150 ns after EN agree within 1.7 mV, and the wake-up reads 60.3, 77.9 and 48.4 ns (`signoff sim signoff/vecmod.toml wake --samples 0` at each corner, extracted core, against 45.1, 53.3 and 38.5 ns before with no line). The bias now starts about 3 ns later with the line, because the clamp leaves it up to 90 mV low.
+
+## The line rang against NRG at ss
+
+Once the switch closed on a line of 2 pF, the line overshot by 21 mV about 25 ns after EN at ss and NB peaked high. The IREF switch's resistance into the gate capacitance of NRG adds a pole to the reference unit's loop, and the line makes its other pole slow. The loop was already thin in the first bias, 48.9 degrees at ss. `stab` now also opens this loop at XM21 (`iref_line_pm_deg`, beside the two VG loops of `bias_stability`), and the switch went from 2 to 8 um, which gives 76.5 degrees at ss and a monotonic transient.
+
+## The first delay spread too far over the corners
+
+The first delay was a 50 kOhm res_high_po into 128 fF, with the clamp's switches 8 um wide. It gave 6.2 ns at ff against 11.7 ns at ss, and with the narrow switches the clamp had not drained a line of 3 pF at ff when the delay ended, so FC still ended 4.3 ns early there. A long-channel NMOS (W = 0.5 um, L = 4 um) discharging 98 fF is slower when hot, which narrows the spread to 7.9 to 11.5 ns, and the switches went to 24 um. The clamp is three times the reference unit's W/L: at twice, the line was still 160 mV high when the switch closed at ff, and from four times on it pulled the line 80 mV low at ss. The wake-up now holds undisturbed up to 4 pF on the line at ff, and up to 5 pF at tt and 7 pF at ss in the bias deck. With 5 pF at ff the row still reads 45.5 ns, but FC ends 5.7 ns early and VCAS overshoots by 33 mV.
