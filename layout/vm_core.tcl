@@ -29,6 +29,34 @@ proc via {type x y {dir x}} {
     rect $type [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
 }
 
+# Array of nx by ny cuts centred on (x, y) with both metals' enclosures. Magic
+# cuts the drawn area on its own pitch, so the drawn size sets the count.
+proc via_array {type x y nx ny} {
+    lassign [dict get {
+        via1 {0.26 0.32 metal1 0.03 metal2 0.03}
+        via2 {0.28 0.4 metal2 0.045 metal3 0.025}
+        via3 {0.32 0.4 metal3 0.03 metal4 0.005}
+        via4 {1.18 1.6 metal4 0 metal5 0.12}
+    } $type] size pitch lower lower_extra upper upper_extra
+    set w [expr {($size + $pitch*($nx-1))/2.0}]
+    set h [expr {($size + $pitch*($ny-1))/2.0}]
+    foreach layer [list $lower $upper] extra [list $lower_extra $upper_extra] {
+        # metal3 and metal4 pads no smaller than their minimum area
+        set least [expr {$layer in {metal3 metal4} ? 0.25 : 0}]
+        set dx [expr {max($w+$extra, $least)}]
+        set dy [expr {max($h+$extra, $least)}]
+        rect $layer [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}]
+    }
+    rect $type [expr {$x-$w}] [expr {$y-$h}] [expr {$x+$w}] [expr {$y+$h}]
+}
+
+# metal2 to metal4, or on to metal5, through arrays given as {nx ny}
+proc stack_array {x y via2 via3 {via4 ""}} {
+    via_array via2 $x $y {*}$via2
+    via_array via3 $x $y {*}$via3
+    if {$via4 ne ""} {via_array via4 $x $y {*}$via4}
+}
+
 proc stack {x y from to} {
     set steps {metal1 via1 metal2 via2 metal3 via3 metal4}
     foreach type [lrange $steps [lsearch $steps $from] [lsearch $steps $to]] {
@@ -89,6 +117,9 @@ set yB 8.85
 set yC 19.85
 set near_y [expr {$yA-2.2}]
 set far_y 0.45
+set yvss [expr {$yA+2.185}]
+set vss_w 1.53
+set ytap [expr {$yC-0.2}]
 proc device_x {i} {expr {0.79 + 1.58*$i}}
 proc steer_y {t} {expr {$::yB + 1.5 + 0.6*$t}}
 
@@ -103,13 +134,12 @@ proc dummy {key x y w flip side {contact 1}} {
     if {$contact} {rect mcon [expr {$xr-0.085}] [expr {$y-0.085}] [expr {$xr+0.085}] [expr {$y+0.085}]}
 }
 
-# Row A ground bar between the gm sources, tied to the ring and up to the VSS line
+# Row A ground plate over both gm sources, tied to the ring and up to the VSS line
 proc ground_bar {} {
-    global yA
-    rect metal1 2.475 [expr {$yA-0.17}] 3.845 [expr {$yA+0.13}]
+    global yA yvss
+    rect metal1 2.475 [expr {$yA-0.845}] 3.845 [expr {$yvss+0.565}]
     rect mcon 3.075 [expr {$yA-0.105}] 3.245 [expr {$yA+0.065}]
-    rect metal1 3.03 [expr {$yA-0.17}] 3.29 [expr {$yA+2.8}]
-    via via1 3.16 [expr {$yA+2.8}]
+    via_array via1 3.16 $yvss 3 3
 }
 
 # Variant a takes the P gate to the near line, variant b the N gate
@@ -165,6 +195,15 @@ load vm_core -silent
 # Array: rows I Q Q I, each bit's cells in common-centroid columns, one spare cell per axis
 set xc 50.56
 proc mirror {x} {expr {101.12 - $x}}
+
+# TAP line, widened downwards in the middle, where it carries more than five
+# cells' current to its stack
+proc tap_line {y} {
+    global xl xr
+    hline metal2 $xl $xr $y
+    rect metal2 30.0 [expr {$y-0.35}] [mirror 30.0] [expr {$y+0.15}]
+}
+
 set pattern(0) {4 3 4 2 4 3 4 1 0 4 3 4 2 4 3 4}
 set pattern(1) {4 3 4 2 4 3 4 D 1 4 3 4 2 4 3 4}
 set rows {
@@ -175,7 +214,6 @@ set rows {
 }
 set slot {4 0 3 1 2 2 1 3 0 4}
 set yvcas [expr {$yA+1.12}]
-set yvss [expr {$yA+2.8}]
 set xl -1.58
 set xr 102.7
 set top [expr {4*$cell_h + 2}]
@@ -187,6 +225,11 @@ set top [expr {4*$cell_h + 2}]
 set outer 33.3
 set shield_x 30.3
 set q_x 27.3
+
+# Ground grid: metal5 straps over the array, landing on the VSS row lines
+# at these x (mirrored on the right) and on top of the shields
+set grid_x {5.5 17.6 43.0}
+set strap_w 3.2
 proc steer_x {kind bit} {
     expr {-3.0 - 0.8*(3*(4-$bit) + [lsearch {POS NEG DUM} $kind])}
 }
@@ -233,17 +276,25 @@ for {set r 0} {$r < 4} {incr r} {
         set gtop($net) $yy
     }
 
-    # VSS to the shields, VCAS and the summing lines to the trunks in the middle
-    hline metal2 $xl $xr [expr {$y+$yvss}]
-    stack $shield_x [expr {$y+$yvss}] metal2 metal4
-    stack [mirror $shield_x] [expr {$y+$yvss}] metal2 metal4
+    # VSS to the shields and up to the metal5 grid, VCAS and the summing
+    # lines to the trunks in the middle. Every VSS stack takes the whole row's
+    # current, and the TAP stack a parked row's.
+    hline metal2 $xl $xr [expr {$y+$yvss}] $vss_w
+    foreach x [list $shield_x [mirror $shield_x]] {
+        stack_array $x [expr {$y+$yvss}] {3 3} {3 3}
+    }
+    foreach x $grid_x {
+        foreach xs [list $x [mirror $x]] {stack_array $xs [expr {$y+$yvss}] {3 3} {3 3} {2 1}}
+    }
     hline metal2 $xl $xr [expr {$y+$yvcas}]
     stack [expr {$xc-4.8}] [expr {$y+$yvcas}] metal2 metal4
     stack [expr {$xc+4.8}] [expr {$y+$yvcas}] metal2 metal4
-    foreach ty [list $ysp $ysn [expr {$y+$yC-0.2}]] dx {-2.4 2.4 0} {
+    foreach ty [list $ysp $ysn] dx {-2.4 2.4} {
         hline metal2 $xl $xr $ty
-        stack [expr {$xc+$dx}] $ty metal2 metal4
+        stack_array [expr {$xc+$dx}] $ty {3 1} {2 2}
     }
+    tap_line [expr {$y+$ytap}]
+    stack_array $xc [expr {$y+$ytap-0.1}] {3 2} {2 3}
 
     # steering lines to their trunks, I on the left and Q on the right
     foreach bit $bits {
@@ -266,12 +317,12 @@ for {set r 0} {$r < 4} {incr r} {
 
 # A VSS line under the first row stands in for the TAP line that the filter
 # lines of the other rows see below them
-hline metal2 $xl $xr [expr {$yC-0.2-$cell_h}]
-foreach x [list $shield_x [mirror $shield_x]] {stack $x [expr {$yC-0.2-$cell_h}] metal2 metal4}
+tap_line [expr {$ytap-$cell_h}]
+foreach x [list $shield_x [mirror $shield_x]] {stack_array $x [expr {$ytap-$cell_h}] {3 1} {3 1}}
 
 # Each output trunk runs on past its last row by this much (um), so that the
 # four outputs carry equal extracted capacitance
-set trim {IP 1.6 IN 5.8 QP 2.4 QN 0}
+set trim {IP 1.6 IN 5.8 QP 3.1 QN 1.2}
 
 # Filter below the array, mirrored about the middle with P nets on the left.
 # Rows from the top: second stage C14 R14 R15 C15, first stage R10 C10 C13 R11.
@@ -328,7 +379,7 @@ foreach side {1 -1} {
     vline metal4 [side_x $outer] [expr {$y1-0.25}] [expr {3*$cell_h + $near_y + 0.2 + [dict get $trim I$lp]}] 0.4
     vline metal4 [side_x $q_x] [expr {$y3-0.2}] [expr {2*$cell_h + $near_y + 0.2 + [dict get $trim Q$lp]}] 0.4
     hline metal4 [side_x [expr {$q_x-0.2}]] [side_x [expr {$outer+0.3}]] $y3 0.4
-    vline metal4 [side_x $shield_x] [expr {$y2-2.0}] $top 0.8
+    vline metal4 [side_x $shield_x] [expr {$y2-2.0}] $top 1.4
     for {set r 0} {$r < 4} {incr r} {
         foreach net [lindex $rows $r 2] ty [list $near_y $far_y] {
             set yq [expr {$r*$cell_h + $ty}]
@@ -339,8 +390,8 @@ foreach side {1 -1} {
     }
 
     # resistor guard rings tied to VSS, down from the VSS line under the array
-    vline metal1 [side_x 35.65] [expr {$yC-0.2-$cell_h}] -92.375 0.29
-    via via1 [side_x 35.65] [expr {$yC-0.2-$cell_h}] y
+    vline metal1 [side_x 35.65] [expr {$ytap-$cell_h}] -92.375 0.29
+    via via1 [side_x 35.65] [expr {$ytap-$cell_h}] y
     foreach y [list $y2 $y3 $y5 $y8] {rect mcon [side_x 35.565] [expr {$y-0.5}] [side_x 35.735] [expr {$y-0.33}]}
     rect mcon [side_x 35.565] -92.315 [side_x 35.735] -92.145
     vline metal1 [side_x 39.0] -98.015 -94.625 0.29
@@ -363,6 +414,26 @@ foreach side {1 -1} {
     hline metal2 [side_x 34.7] $xc -104.4
 }
 
+# Ground grid over each half of the array, and a bridge across the trunks in
+# the middle below their pins. The straps stop short of the filter, whose
+# capacitors must see the same metal above them. Each shield widens above the
+# filter trunks' ends into a pad with its VSS pin, under the top strap.
+set grid_y1 -0.5
+set grid_y2 [expr {$top-3.6}]
+foreach side {1 -1} {
+    foreach x $grid_x {
+        vline metal5 [side_x $x] $grid_y1 $grid_y2 $strap_w
+    }
+    for {set r 0} {$r < 4} {incr r} {
+        set y [expr {$r*$cell_h + $yvss}]
+        rect metal5 [side_x [expr {[lindex $grid_x 0]-$strap_w/2}]] [expr {$y-0.8}] [side_x [expr {[lindex $grid_x 1]+$strap_w/2}]] [expr {$y+0.8}]
+    }
+    rect metal5 [side_x $xl] $grid_y2 [side_x [expr {[lindex $grid_x end]+$strap_w/2}]] $top
+    rect metal4 [side_x [expr {$shield_x-1.4}]] [expr {$top-7.6}] [side_x [expr {$shield_x+1.4}]] $top
+    via_array via4 [side_x $shield_x] [expr {$top-1.8}] 2 2
+}
+rect metal5 [expr {$xc-6.0}] $grid_y2 [expr {$xc+6.0}] [expr {$grid_y2+1.6}]
+
 # Trunks in the middle: VCAS twice, then the summing lines
 foreach dx {-4.8 -2.4 0 2.4 4.8} {vline metal4 [expr {$xc+$dx}] -0.1 $top 1.0}
 
@@ -380,7 +451,9 @@ foreach net [lsort [array names steer]] {
     vline metal3 $x [expr {$y-0.25}] $top 0.4
     pin $net metal3 [expr {$x-0.2}] [expr {$top-1}] [expr {$x+0.2}] $top
 }
-pin VSS metal4 [expr {$shield_x-0.4}] [expr {$top-1}] [expr {$shield_x+0.4}] $top
+foreach x [list $shield_x [mirror $shield_x]] {
+    pin VSS metal4 [expr {$x-1.4}] [expr {$top-1}] [expr {$x+1.4}] $top
+}
 pin AP metal4 3.055 -70 3.535 -67
 pin AN metal4 [mirror 3.535] -70 [mirror 3.055] -67
 pin VG metal2 [expr {$xc-1}] -101.65 [expr {$xc+1}] -101.35
