@@ -16,6 +16,7 @@ layers = [
     ((70, 20), 0x2ca02c, 5),   # metal3
     ((89, 44), 0xff8c00, 5),   # MIM capacitor
     ((71, 20), 0x8c5a1e, 5),   # metal4
+    ((72, 20), 0xe0b000, 5),   # metal5
 ]
 
 view = lay.LayoutView()
