@@ -117,3 +117,44 @@ Once the switch closed on a line of 2 pF, the line overshot by 21 mV about 25 ns
 ## The first delay spread too far over the corners
 
 The first delay was a 50 kOhm res_high_po into 128 fF, with the clamp's switches 8 um wide. It gave 6.2 ns at ff against 11.7 ns at ss, and with the narrow switches the clamp had not drained a line of 3 pF at ff when the delay ended, so FC still ended 4.3 ns early there. A long-channel NMOS (W = 0.5 um, L = 4 um) discharging 98 fF is slower when hot, which narrows the spread to 7.9 to 11.5 ns, and the switches went to 24 um. The clamp is three times the reference unit's W/L: at twice, the line was still 160 mV high when the switch closed at ff, and from four times on it pulled the line 80 mV low at ss. The wake-up now holds undisturbed up to 4 pF on the line at ff, and up to 5 pF at tt and 7 pF at ss in the bias deck. With 5 pF at ff the row still reads 45.5 ns, but FC ends 5.7 ns early and VCAS overshoots by 33 mV.
+
+## The core's row stacks were single cuts, and its ground rose 22 mV
+
+The review of the built IP counted one via2 and one via3 cut on every row stack of the core, where a parked row puts 1.02 mA at tt and 1.11 mA at ff through its TAP stack, 2.1 to 2.3 times the kit's 0.48 mA a cut. The array's ground was 0.3 um metal2 in each row, reached from one VSS pin through single cuts. The ground-drop record (`make ground-drop` at commit 977dd99, on that core) gave 9.45 against 10.23 mA and -5.41 against -3.50 dB of average gain with wire resistance against capacitance only, and a highest gm source 21.0 mV above the pin. The supply and row wiring of the core is redrawn:
+
+- a metal1 plate over both gm sources of every cell, reaching the row through nine via1 cuts;
+- VSS rows of 1.53 um metal2, each tied to both shields and to six metal5 straps through 3 x 3 via2 and via3 arrays and two via4 cuts;
+- a metal5 grid of six vertical straps 3.2 um wide, row straps of 1.6 um and two top straps, kept off the polyphase filter, whose capacitors end 4.7 um below the grid;
+- both shields 1.4 um wide with a VSS pin 2.8 um wide at the top of each;
+- six via2 and six via3 cuts on each TAP stack, three and four on each SUMP and SUMN stack, and the TAP trunk and its row lines sized for the gain taper's 3.2 mA at ff.
+
+The table below gives each kind of path at its worst, with its DC current at ff and what `make em` measured in the built GDS. The complete list of 188 paths is `layout/vm_core_paths.txt`, which the check reads, and the limits are half the kit's average-current limits at 90 C from the sky130_fd_sc_hd technology LEF. Each row line is listed per side of its stack, where at most eight cells (the outer 0.3 um part of TAP, five) flow, and every VSS shield, pin and metal5 strap at the whole core's 4.3 mA, so that one pin alone may carry it. The kit's technology LEF gives no limit for licon or a poly body. RD in `vm_sum`, which is not drawn yet, carries up to 1.6 mA a side with the taper, and the heads of its 2.85 um res_high_po hold 48 mcon cuts and 2.81 um of metal1 each, which carry 8.6 and 3.9 mA at half the limit.
+
+| Path | Current at ff (mA) | Width or cuts | Half the limit (mA) | Use |
+|---|---|---|---|---|
+| gm source, mcon | 0.035 | 5 cuts | 0.90 | 4% |
+| cell ground plate to the row, via1 | 0.070 | 9 cuts | 1.31 | 5% |
+| cell branch to SUMP, SUMN or TAP, via1 | 0.035 | 1 cut | 0.145 | 24% |
+| VSS row line, metal2 | 1.11 | 1.53 um | 2.14 | 52% |
+| VSS row stack to a shield or strap, via2 and via3 | 1.11 | 9 cuts each | 2.16 | 51% |
+| VSS row stack to metal5, via4 | 1.11 | 2 cuts | 2.49 | 45% |
+| TAP row line, outer and middle, metal2 | 0.35 and 0.56 | 0.3 and 0.5 um | 0.42 and 0.70 | 83% and 80% |
+| TAP row stack, via2 and via3 | 1.11 | 6 cuts each | 1.44 | 77% |
+| SUMP or SUMN row line, metal2 | 0.28 | 0.3 um | 0.42 | 67% |
+| SUMP or SUMN row stack, via2 and via3 | 0.56 | 3 and 4 cuts | 0.72 and 0.96 | 78% and 58% |
+| TAP trunk and pin, metal4 | 3.2 | 1.0 um | 3.4 | 94% |
+| SUMP or SUMN trunk and pin, metal4 | 1.53 | 1.0 um | 3.4 | 45% |
+| VSS shield, metal4 | 4.3 | 1.4 um | 4.76 | 90% |
+| VSS pin pad to metal5, via4 | 4.3 | 4 cuts | 4.98 | 86% |
+| VSS pin, metal4 | 4.3 | 2.8 um | 9.52 | 45% |
+| metal5 vertical, row and top straps | 4.3 | 3.2, 1.6 and 3.6 um | 16.3, 8.1 and 18.3 | 26%, 53% and 23% |
+
+In a scratch .op of the core's resistive extraction with 30 uA (tt) and 34.7 uA (ff) into each gm source, and both pins at 0 V, the metal1 over the sources rose 0.42 to 0.68 mV at tt and 0.49 to 0.79 mV at ff, against 11.9 to 21.7 mV before. A hand sum of the path at ff gives about 0.86 mV, with the largest shares in the metal5 straps and the via4 cuts at the pins. The device terminals themselves sit a further 2.78 mV higher at 30 uA, because Magic extracts 92.5 ohm of diffusion, contact and local-interconnect resistance inside each gm device's source, the same in every device. At the terminals the drop is therefore 3.20 to 3.46 mV at tt and 3.70 to 4.00 mV at ff, over the 2 mV that the plan allows by 1.5 and 2.0 mV, while the wiring's own share meets it. Magic's netlist has one port node for the two VSS pins, so that .op restored the second pin by splitting the resistor from its via4 down the shield. The ground-drop record below sees the core through the single port node.
+
+## A wide TAP line and a close metal5 strap loaded the core
+
+Widening every TAP row line to 0.6 um raised TAP's extracted capacitance from 119 to 147 fF, mostly to VSS and to the DUM lines beneath it. The line is now 0.3 um outside and 0.5 um only over the middle 41 um, where more than five cells' current flows, and TAP reads 129 fF. A metal5 strap at x = 39.4 um, 3.9 um from the I trunk, gave the I outputs 0.25 fF more than the Q outputs. The straps now sit 7.9 um from both trunks and the trunks' trims were set again, so the four filter outputs read 58.28 to 58.29 fF (`output_cap_balance` 0.011 fF). Against the drawing before, SUMP and SUMN gained 3.6 fF each (145.9 fF), the filter outputs 1.5 fF, VCAS 40.6 fF, and the average gain at tt fell by 0.11 dB (`signoff sim signoff/vecmod.toml ac --corner tt --samples 0`, -3.609 against -3.499 dB).
+
+## The bias's delay made the 64-state operating points slow
+
+With the IREF delay in `vm_bias`, the 64-state `ac` run at tt had not finished after 20 minutes, against about 1.5 minutes before. From the third state on, ngspice's dynamic and true gmin stepping failed and every operating point ended in source stepping, 20 to 70 s each. Scratch runs of five states with one change each showed that a nodeset of ENR alone removed the failures, that the clamp's inner nodes and the width of the IREF switch moved the time from case to case, and that the PB pull-up gated by ENR was the change that broke convergence. That pull-up is again gated by ENI, as before the repair. While NRG is held low until ENR, nothing draws from PB and it rests at the level of its diode, so the line's charge still cannot reach it. The 64 states at tt now take 236 s on a loaded machine, against 148 s for the bias before the repair in the same deck, with no failed gmin stepping.
