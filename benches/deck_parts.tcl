@@ -12,6 +12,23 @@ proc steering_levels {si mi sq mq} {
     return $out
 }
 
+# One source a steering input through the register's output resistance, the
+# IP and its load
+proc steering_and_dut {} {
+    global steering_bits
+    set text "\n* steering sources, one a bit, through the register's output resistance\n"
+    foreach bit $steering_bits {
+        set node [string tolower $bit]
+        append text "v$node ${node}_drive 0 0\n"
+        append text "r$node ${node}_drive $node 1k\n"
+    }
+    append text "
+xdut inp inn outp outn en iref [string tolower $steering_bits] vdd 0 vecmod
+xload outp outn vddl 0 vm_load
+"
+    return $text
+}
+
 # supplies, the 100 ohm source, enable and the reference
 set bench_sources {
 * supplies: the IP's own, and the load's and reference's

@@ -70,14 +70,8 @@ append deck ".include [file join $root spice vecmod.spice]\n"
 append deck ".include [file join $root benches bench_parts.spice]\n"
 append deck ".options klu keepopinfo\n"
 append deck $bench_sources
-foreach bit $steering_bits {
-    set node [string tolower $bit]
-    append deck "v$node ${node}_drive 0 0\nr$node ${node}_drive $node 1k\n"
-}
+append deck [steering_and_dut]
 append deck "
-xdut inp inn outp outn en iref [string tolower $steering_bits] vdd 0 vecmod
-xload outp outn vddl 0 vm_load
-
 .control
 set appendwrite
 let vhigh = @vdd\[dc\]

@@ -32,16 +32,8 @@ proc model_ac_deck {title header netlist root groups} {
     append deck ".include [file join $root benches bench_parts.spice]\n"
     append deck ".options klu\n"
     append deck $bench_sources
-    append deck "\n* steering sources, one a bit, through the register's output resistance\n"
-    foreach bit $steering_bits {
-        set node [string tolower $bit]
-        append deck "v$node ${node}_drive 0 0\n"
-        append deck "r$node ${node}_drive $node 1k\n"
-    }
+    append deck [steering_and_dut]
     append deck "
-xdut inp inn outp outn en iref [string tolower $steering_bits] vdd 0 vecmod
-xload outp outn vddl 0 vm_load
-
 .control
 set appendwrite
 let vhigh = @vdd\[dc\]
