@@ -2,6 +2,12 @@
 
 .subckt vecmod INP INN OUTP OUTN EN IREF SI MI0 MI1 MI2 MI3 MI4 SQ MQ0 MQ1 MQ2 MQ3 MQ4 VDD VSS
 xbias EN IREF NB VIN VG VCAS FC FCB VDD VSS vm_bias
+
+* An operating point solved from zero often starts with ENR low, in the
+* bias's wake-up state, and the gmin and source stepping that follow took
+* up to a minute a state. ENR is high in every enabled operating point, so
+* this only sets the first guess.
+.nodeset v(xbias.enr)=1.8
 xbuf INP INN BP BN VIN NB FC FCB VDD VSS vm_inbuf
 xcore BP BN VG FC FCB VCAS
 + POSI0 NEGI0 DUMI0 POSI1 NEGI1 DUMI1 POSI2 NEGI2 DUMI2 POSI3 NEGI3 DUMI3 POSI4 NEGI4 DUMI4
