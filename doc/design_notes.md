@@ -158,3 +158,5 @@ Widening every TAP row line to 0.6 um raised TAP's extracted capacitance from 11
 ## The bias's delay made the 64-state operating points slow
 
 With the IREF delay in `vm_bias`, the 64-state `ac` run at tt had not finished after 20 minutes, against about 1.5 minutes before. From the third state on, ngspice's dynamic and true gmin stepping failed and every operating point ended in source stepping, 20 to 70 s each. Scratch runs of five states with one change each showed that a nodeset of ENR alone removed the failures, that the clamp's inner nodes and the width of the IREF switch moved the time from case to case, and that the PB pull-up gated by ENR was the change that broke convergence. That pull-up is again gated by ENI, as before the repair. While NRG is held low until ENR, nothing draws from PB and it rests at the level of its diode, so the line's charge still cannot reach it. The 64 states at tt now take 236 s on a loaded machine, against 148 s for the bias before the repair in the same deck, with no failed gmin stepping.
+
+With mismatch samples the runs at tt still took up to 14 minutes, because some samples again ended in gmin and source stepping. A nodeset of ENR alone at 1.8 V had made five states converge in 2 to 3 s each in the scratch runs, so `vecmod` now carries `.nodeset v(xbias.enr)=1.8`. ENR is high in every enabled operating point, so the nodeset only sets the first guess, and in power-down the solution still finds it low. The eight samples at tt then ran their 64 states each with no failed stepping, in about 190 s a run with ten runs sharing the machine, and the wake-up at tt was unchanged at 60.25 ns (`signoff sim signoff/vecmod.toml ac --corner tt --samples 8` and `wake --corner tt --samples 0` at commit 8fd8006 with the nodeset added).
