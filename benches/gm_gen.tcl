@@ -28,14 +28,19 @@ proc read_subckt {path name} {
         error "$path: $lines"
     }
     set body {}
+    set nodesets {}
     foreach line [lrange $lines 1 end-1] {
         set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .nodeset]} {
+            lappend nodesets $line
+            continue
+        }
         if {[string index [lindex $words 0] 0] eq "."} {
             error "$path: '$line' inside $name"
         }
         lappend body $words
     }
-    dict create ports [lrange [lindex $lines 0] 2 end] body $body
+    dict create ports [lrange [lindex $lines 0] 2 end] body $body nodesets $nodesets
 }
 
 # The nodes of an element line, and where they stand in it
@@ -154,6 +159,10 @@ foreach bit $bits level $levels {
 puts $deck "\n* vecmod with vm_core opened in place, from spice/vecmod.spice and spice/vm_core.spice"
 foreach words $elements {
     puts $deck [join $words]
+}
+# vecmod's nets keep their names in place, so its nodesets stand as they are
+foreach line [dict get $top nodesets] {
+    puts $deck $line
 }
 puts $deck "\nxload outp outn vddl 0 vm_load\n"
 
