@@ -96,9 +96,10 @@ run_deck model_ac [model_ac_deck "vecmod per-bit and 64-state .ac for the model,
     $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root \
     [list model_bits.raw $bitSweep $bitStates model_codes.raw $codeSweep [lmap code $codes {linsert $code 0 code}]]]
 
-# the front end waking up
+# the front end waking up. FC ends up to 80 ns after EN at ss, and the
+# settled window at the end must lie well after it.
 set enable 2e-9
-set stop 80e-9
+set stop 140e-9
 run_deck model_wake [model_wake_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $centre $enable $stop 25p]
 
 # bit responses

@@ -14,66 +14,71 @@ holdcurrent_vecmod is a 6-bit vector-modulator phase shifter for 2.40 to 2.4835 
 
 ## Results
 
-The polyphase filter and the 62 cells are drawn together as `vm_core` (130 x 192 um, `doc/vm_core_layout.png`), and every figure in the first column of each pair below comes from its extracted netlist, with capacitance only and no wire resistance, and the blocks around it as schematics with estimated wire loads. These figures are from the whole CI run (`.ci/run` on a clean clone of commit 3f0879e) of 2026-12-21, with eight fixed-seed mismatch samples at each corner for the `ac` rows. The figures in parentheses come from the schematic alone (the core's xschem and SPICE netlists with estimated wire loads), from `signoff sim signoff/vecmod.toml ac func wake pd p1db step frontend stab gm --schematic` at commit 27ce2ae of 2026-12-20, whose analog circuits are the same (`pd` there simulated the synthesised logic, before the flow's routed netlist replaced it). The datasheet (`doc/datasheet.md`) gives every row with its limit, its figure at each corner, its source and its run, with the noise figure, the real-number model and the plots. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high passives) and ff (1.89 V, 85 C, low passives).
+The polyphase filter and the 62 cells are drawn together as `vm_core` (`doc/vm_core_layout.png`), and every figure below comes from its extracted netlist, with capacitance only and no wire resistance, and the blocks around it as schematics with estimated wire loads. The figures are from the whole CI run (`.ci/run` on a clean clone of commit b80076a) of 2026-12-21, with eight fixed-seed mismatch samples at each corner for the `ac` rows. The datasheet (`doc/datasheet.md`) gives every row with its limit, its figure at each corner, its source and its run, with the noise figure, the real-number model and the plots. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high passives) and ff (1.89 V, 85 C, low passives).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| RMS phase error, worst of 2.40/2.44/2.4835 GHz (deg) | at most 4.0 | 0.57 to 0.85 (0.55 to 0.78) | 0.36 to 0.81 (0.34 to 0.56) | 0.42 to 0.69 (0.50 to 0.63) |
-| RMS gain error, worst frequency (dB) | at most 1.0 | 0.09 to 0.14 (0.09 to 0.12) | 0.07 to 0.13 (0.06 to 0.09) | 0.07 to 0.12 (0.08 to 0.10) |
-| Average gain at 2.44 GHz (dB) | at least -10 | -3.84 to -2.73 (-0.49 to 0.55) | -2.28 to -0.97 (1.26 to 2.47) | -5.15 to -4.18 (-2.12 to -1.13) |
-| Supply current spread over 64 states (%) | at most 3 | 0.04 to 0.08 (0.03 to 0.08) | 0.02 to 0.04 (0.01 to 0.04) | 0.08 to 0.13 (0.07 to 0.13) |
-| Wake-up time (ns) | at most 150 | 45.1 (45.1) | 53.3 (53.3) | 38.5 (38.5) |
-| Power-down current (uA) | at most 2 | | | 0.42 (0.41) |
-| Enabled power (mW) | at most 22 | 18.4 (18.3) | | |
-| Function, largest step error of 8 registered codes (deg) | at most 5.625 | 1.02 (1.01) | 0.40 (0.47) | 0.40 (0.68) |
+| RMS phase error, worst of 2.40/2.44/2.4835 GHz (deg) | at most 4.0 | 0.54 to 0.87 | 0.38 to 0.66 | 0.39 to 0.60 |
+| RMS gain error, worst frequency (dB) | at most 1.0 | 0.09 to 0.14 | 0.07 to 0.11 | 0.08 to 0.10 |
+| Average gain at 2.44 GHz (dB) | at least -10 | -3.95 to -2.80 | -2.39 to -1.04 | -5.26 to -4.25 |
+| Supply current spread over 64 states (%) | at most 3 | 0.04 to 0.08 | 0.02 to 0.05 | 0.08 to 0.14 |
+| Wake-up time, 2 pF on the IREF line (ns) | at most 150 | 60.3 | 77.9 | 48.4 |
+| Power-down current (uA) | at most 2 | | | 0.42 |
+| Enabled power (mW) | at most 22 | 18.4 | | |
+| Function, largest step error of 8 registered codes (deg) | at most 5.625 | 1.01 | 0.39 | 0.39 |
 | Phase margin of the bias loops (deg) | at least 60 | 109.9 | 79.9 | 112.6 |
-| Stretch: RMS phase error (deg) | at most 2.5 | 0.85 (0.78) | 0.81 (0.56) | 0.69 (0.63) |
-| Stretch: input 1 dB compression (dBm) | at least -8 | -14.4, missed (-14.3) | | |
-| Model against transistors, difference of RMS phase errors (deg) | at most 1.0 | 0.022 | 0.009 | 0.016 |
+| Stretch: RMS phase error (deg) | at most 2.5 | 0.87 | 0.66 | 0.60 |
+| Stretch: input 1 dB compression (dBm) | at least -8 | -14.4, missed | | |
+| Model against transistors, difference of RMS phase errors (deg) | at most 1.0 | 0.021 | 0.009 | 0.016 |
 | Failed checks of the logic's bench, and outputs unknown after reset | 0 and 0 | 0 and 0 | | |
 | Violations after detailed routing of the logic | 0 | 0 | | |
-| Worst slack of the routed logic at its slow and fast Liberty corners, 5% derate (ns) | at least 0 | 1.178 and 0.393 | | |
+| Worst slack of the routed logic at its slow and fast Liberty corners, 5% derate (ns) | at least 0 | 1.093 and 0.384 | | |
 
-Ranges are over the eight mismatch samples. The wake-up time moves in steps of one period of 2.44 GHz (0.41 ns), which is why the two columns agree. The phase margins come from `stab`, whose loops lie in `vm_bias` and stay on the schematic. The input compression point is a stretch row that the design does not aim at, because the overdrive it needs would cost the buffer 6 dB of gain. Extraction costs 2.5 to 3.5 dB of average gain, mostly in the summing lines (142 fF each) and the filter outputs (56.8 fF each), and leaves the phase error where mismatch puts it. The model's row compares the real-number model with a .ac of the transistors at the same corner, without mismatch. The logic's rows are judged once, in Icarus and at the flow's own Liberty corners, and stand in the tt column. `signoff/pending` is empty, and both sign-off runs of CI ended with SIGNOFF PASS.
+Ranges are over the eight mismatch samples. The wake-up time moves in steps of one period of 2.44 GHz (0.41 ns). It is longer than the 45.1, 53.3 and 38.5 ns of the bias before, because the IREF switch now waits about 10 ns after EN while the reference's line is drained, and the wake-up figure holds with up to 4 pF on that line. The phase margins come from `stab`, whose loops lie in `vm_bias` and stay on the schematic. The input compression point is a stretch row that the design does not aim at, because the overdrive it needs would cost the buffer 6 dB of gain. Extraction costs 2.5 to 3.5 dB of average gain, mostly in the summing lines (146 fF each) and the filter outputs (58.3 fF each), and leaves the phase error where mismatch puts it. The model's row compares the real-number model with a .ac of the transistors at the same corner, without mismatch. The logic's rows are judged once, in Icarus and at the flow's own Liberty corners, and stand in the tt column. Both sign-off runs of CI for `signoff/vecmod.toml` and `signoff/core.toml` ended with SIGNOFF PASS.
 
-`signoff/core.toml` signs the drawn core off on its own: DRC and LVS are clean (644 devices and 44 ports match), and its `core` bench, the `ac` deck with the extracted core between its own buffer and summing stage, gives an RMS phase error of 0.59, 0.33 and 0.38 degrees at tt, ss and ff without mismatch (row `core_rms_phase_err`, at most 4.0). Both planted faults of that configuration are caught, the Q steering lines crossed (`core_phase_tt`) and two steering taps exchanged in the layout script (LVS). Its last line in the CI run was SIGNOFF PASS.
+`signoff/core.toml` signs the drawn core off on its own: DRC and LVS are clean (44 ports match), and its `core` bench, the `ac` deck with the extracted core between its own buffer and summing stage, gives an RMS phase error of 0.58, 0.33 and 0.39 degrees at tt, ss and ff without mismatch (row `core_rms_phase_err`, at most 4.0). Both planted faults of that configuration are caught, the Q steering lines crossed (`core_phase_tt`, 103.5 degrees) and two steering taps exchanged in the layout script (LVS). The core's supply and row wiring carries at most half the kit's electromigration limit at 90 C on each of the 188 DC paths that `layout/vm_core_paths.txt` lists, which `make em` measures in the built GDS in CI (the tightest is the TAP trunk at 94% of the half limit, for the gain taper's 3.2 mA at ff).
+
+`signoff/macro.toml` holds the whole analog macro `vecmod`, which is not drawn yet. Its row `macro_rms_phase_err` reads 0.60 degrees at tt on the schematic, and it stands open in `signoff/pending` until the macro has its layout, so that run ends with SIGNOFF OPEN. The pending list also holds the ground-drop record, which misses its target (design notes).
 
 The project's own rows keep cases of the design reviews and the corner crossings as gates. In the same runs they read as follows.
 
 | Own row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Output DC across the 64 states (mV) | at most 10 | 0.57 (0.51) | 0.23 (0.21) | 1.11 (1.01) |
-| Lowest switch source over code steps 10 to 11 and 15 to 16 (V) | at least 0.55 | 0.82 (0.83) | 0.69 (0.71), at 85 C 0.66 (0.67) | 0.95 (0.96) |
-| Largest step on VCAS over those steps (mV) | at most 5 | 1.40 (0.46) | 1.20 (0.38) | 1.50 (0.58) |
-| Largest step on VG over those steps (mV) | at most 5 | 0.09 (0.09) | 0.08 (0.09) | 0.09 (0.08) |
-| Filter image ratio on the array, eight samples (%) | at most 2 | 1.14 to 1.55 | 0.23 to 0.46, at 85 C 1.00 | 0.43 to 0.62 |
-| Filter image ratio in `frontend`, code 9 (%) | at most 2 | 1.23 | 0.31 | 0.51 |
+| Output DC across the 64 states (mV) | at most 10 | 0.57 | 0.23 | 1.10 |
+| Lowest switch source over code steps 10 to 11 and 15 to 16 (V) | at least 0.55 | 0.82 | 0.69, at 85 C 0.66 | 0.95 |
+| Largest step on VCAS over those steps (mV) | at most 5 | 1.33 | 1.15 | 1.43 |
+| Largest step on VG over those steps (mV) | at most 5 | 0.09 | 0.08 | 0.09 |
+| Filter image ratio on the array, eight samples (%) | at most 2 | 0.96 to 1.59 | 0.31 to 0.66, at 85 C 1.00 | 0.41 to 0.84 |
+| Filter image ratio in `frontend`, code 9 (%) | at most 2 | 1.23 | 0.31 | 0.52 |
 | Mean gm current against the replica's (%) | within 5 | 0.36 | -0.58 | 1.92 |
-| Model against transistors, largest phase difference of a state with no offset removed (deg) | at most 0.55 | 0.379 | 0.313 | 0.461 |
-| Model against transistors, largest gain difference of a state (dB) | at most 0.10 | 0.076 | 0.068 | 0.082 |
-| The model's own RMS phase error (deg) | at most 4.0 | 0.565 | | |
+| Model against transistors, largest phase difference of a state with no offset removed (deg) | at most 0.55 | 0.378 | 0.311 | 0.464 |
+| Model against transistors, largest gain difference of a state (dB) | at most 0.10 | 0.079 | 0.070 | 0.085 |
+| The model's own RMS phase error (deg) | at most 4.0 | 0.562 | | |
 | Extracted I to Q coupling of the filter outputs (fF) | at most 2 | 0.363 | | |
-| Spread of the four filter outputs' extracted totals (fF) | at most 1.5 | 0.038 | | |
+| Spread of the four filter outputs' extracted totals (fF) | at most 1.5 | 0.011 | | |
+| What the reference source gives the opened IREF pin in power-down (uA) | at most 0.1 | | | 0.0009 |
+| Register clock pulses over 100 held cycles of code (Icarus) | 0 | 0 | | |
 
-`gm` stays on the schematic by design. Over the 30 samples a corner of `make mc`, which `doc/mismatch.md` records, the 124 gm devices spread by 11 to 14% (one sigma) within a sample, and the mean of a sample by 4.5 to 5.9% between samples, and no sample's RMS phase error exceeds 1.12 degrees.
+`gm` stays on the schematic by design. Over the 30 samples a corner of `make mc`, which `doc/mismatch.md` records for the circuit before the repairs of the review of the built IP, the 124 gm devices spread by 11 to 14% (one sigma) within a sample, and the mean of a sample by 4.5 to 5.9% between samples, and no sample's RMS phase error exceeds 1.12 degrees. `make mc` and `make crossings` were not run again on the redrawn core and the repaired bias.
 
-The vecmod configuration also catches its three planted faults: the I drivers of bits 3 and 4 exchanged (`model_phase_tt`, 7.77 degrees), the model reading its table one code late (`model_phase_diff`, 6.84 degrees at tt) and one step of the decoder's cosine table off by one (`logic_bench`, 220 failed checks).
+The vecmod configuration also catches its three planted faults: the I drivers of bits 3 and 4 exchanged (`model_phase_tt`, 7.76 degrees), the model reading its table one code late (`model_phase_diff`, 6.67 to 6.85 degrees) and one step of the decoder's cosine table off by one (`logic_bench`, 224 failed checks).
 
-The CI run took 17 minutes 34 seconds on 8 cores and 5,302 CPU-seconds (5,251 of user and 51 of system time), with the benches of each configuration run in parallel; `make all` spends about 2 minutes of it in the OpenROAD flow. A run of each bench, with up to eight at once, took:
+The CI run took 44 minutes 43 seconds on 8 cores and 12,058 CPU-seconds (11,940 of user and 119 of system time), with the benches of each configuration run in parallel and one more simulation sharing the machine. That is over the 30 minutes and the 8,000 CPU-seconds that CI is held to. The `wake` run at tt of the circuit at commit 5b7ea29, before the repairs of the review of the built IP, and of this one took 437 and 443 CPU-seconds side by side on this machine, more than twice the 199 to 205 s of the earlier CI run on another machine, so most of the rise comes from the machine, and the budget has to be made again on this one. A run of each bench, with up to eight at once, took:
 
 | Bench | Seconds a run |
 |---|---|
-| `ac` (extracted core) | 57 to 142 |
-| `core` (extracted core) | 74 to 83 |
-| `func` | 173 to 182 |
-| `wake` | 199 to 205 |
-| `pd` (routed logic) | 141 |
-| `p1db` | 152 |
-| `step` | 53 to 59 |
-| `model` | 76 to 94 |
-| `flow` | 115 |
-| `frontend` | 5 to 13 |
-| `stab`, `gm`, `logic`, `iqcap` | 3 or less |
+| `ac` (extracted core) | 156 to 355 |
+| `core` (extracted core) | 177 to 283 |
+| `macro` (schematic) | 124 |
+| `func` | 398 to 415 |
+| `wake` | 452 to 468 |
+| `pd` (routed logic) | 271 |
+| `p1db` | 358 |
+| `step` | 132 to 159 |
+| `model` | 145 to 298 |
+| `flow` | 223 |
+| `frontend` | 9 to 33 |
+| `stab`, `gm`, `logic`, `iqcap` | 7 or less |
 
 ## Ports
 
@@ -83,8 +88,8 @@ The CI run took 17 minutes 34 seconds on 8 cores and 5,302 CPU-seconds (5,251 of
 | INP, INN | input | RF input from a 100 ohm differential source, AC-coupled on chip |
 | OUTP, OUTN | output | source-follower outputs into the next stage's AC-coupled input, about 0.59 V DC at tt |
 | EN | input | enable, low is power-down |
-| IREF | input | 50 uA into the pin, opened by the IP when EN is low |
-| CLK | input | code clock, 50 MHz, gated by EN inside the IP |
+| IREF | input | 50 uA into the pin, opened by the IP when EN is low. The wake-up figure holds with up to 4 pF on the reference's line |
+| CLK | input | code clock, 50 MHz. The register sees it only while EN is high and the decoded code differs from the registered one |
 | RST_N | input | asynchronous reset of the steering register to code 0, active low |
 | CODE<5:0> | input | phase code, the output lags by CODE x 5.625 degrees |
 
@@ -99,11 +104,11 @@ On a fresh machine, these two commands do all the set-up (the Debian packages th
 | Command | Job |
 |---|---|
 | `.ci/run ac` | the main job: the 64-state .ac run at tt with the extracted core, which prints the state table (gain, phase, errors, supply current, output DC, centre tap) and the figures |
-| `.ci/run` | the tests: it calls `make check`, which builds everything from source, runs the tcltest tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
+| `.ci/run` | the tests: it calls `make check`, which builds everything from source, runs the tcltest tests and the core's electromigration check (`make em`), runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
 
 Once set up, `make ac` and `make check` do the same. `make all` builds the xschem netlists, the core's GDS from its Magic script, the Icarus image of the logic, the decoder's table, the synthesised netlist, the logic placed and routed by the stock OpenROAD flow (about 115 CPU-seconds) and its cell-level SPICE netlist, and the generated `ac`, `core` and `gm` decks under `build/`. A single bench at one corner runs with `signoff sim signoff/vecmod.toml BENCH --corner tt --samples 0`, and `signoff run signoff/core.toml --only drc,lvs` checks the core's drawing in under a minute.
 
-The longer records are make targets that CI does not run. `make crossings` takes each block's shortest bench to the crossings of the specification's ranges that the three corners leave out (slow and hot, fast and cold, fast and hot at the lowest supply, and each process with the other end's passives), and `doc/crossings.md` holds its results. `make mc` runs `ac` and `gm` with 30 fixed-seed mismatch samples at each corner and prints the tables of `doc/mismatch.md`. `make beam-sweep` runs all 64 codes up and back down at the 50 MHz bench clock through `vm_ctrl` and the real-number model, wake-up included, and `make model-band` compares the model with the transistors over 2.3 to 2.6 GHz; `doc/model_records.md` holds both. `make plots` repeats the `ac` and `wake` runs at tt and draws the datasheet's plots with gnuplot (`apt-get install -y gnuplot-nox`, which CI does not need). `make layout-plot` draws `doc/vm_core_layout.png` from the GDS with KLayout, which needs `PYTHON_EXE` set to a Python that has the klayout module. The noise figure of the datasheet comes from `signoff sim signoff/vecmod.toml noise --corner tt --samples 0` (and ss, ff), a bench that no row names, so `signoff run` leaves it out.
+The longer records are make targets that CI does not run. `make crossings` takes each block's shortest bench to the crossings of the specification's ranges that the three corners leave out (slow and hot, fast and cold, fast and hot at the lowest supply, and each process with the other end's passives), and `doc/crossings.md` holds its results. `make mc` runs `ac` and `gm` with 30 fixed-seed mismatch samples at each corner and prints the tables of `doc/mismatch.md`. `make beam-sweep` runs all 64 codes up and back down at the 50 MHz bench clock through `vm_ctrl` and the real-number model, wake-up included, and `make model-band` compares the model with the transistors over 2.3 to 2.6 GHz; `doc/model_records.md` holds both. `make plots` repeats the `ac` and `wake` runs at tt and draws the datasheet's plots with gnuplot (`apt-get install -y gnuplot-nox`, which CI does not need). `make layout-plot` draws `doc/vm_core_layout.png` from the GDS with KLayout, which needs `PYTHON_EXE` set to a Python that has the klayout module. `make ground-drop` extracts the core with wire resistance in a scratch configuration and runs the 64 states at tt beside the capacitance-only core, with the supply current, the average gain and the highest piece of the core's ground (about an hour, most of it in the resistive run); the design notes hold its result. The noise figure of the datasheet comes from `signoff sim signoff/vecmod.toml noise --corner tt --samples 0` (and ss, ff), a bench that no row names, so `signoff run` leaves it out.
 
 ## Contents
 
@@ -111,14 +116,14 @@ The longer records are make targets that CI does not run. `make crossings` takes
 |---|---|
 | `xschem/` | leaf cells: `vm_inbuf`, `vm_ppf`, `vm_cell`, `vm_drv`, `vm_sum`, `vm_bias` |
 | `spice/` | `vm_core` (the drawn core's schematic for LVS: the filter and the 62 cells) and `vecmod` (bias, buffer, core, drivers, summing stage and the wire loads outside the core) |
-| `layout/` | the Magic script that draws `vm_core`, and the KLayout script of its picture |
+| `layout/` | the Magic script that draws `vm_core`, the list of its DC current paths for the electromigration check, and the KLayout script of its picture |
 | `rtl/` | `vm_ctrl`: clock gate, decoder input hold, decoder and steering register, and its testbenches (the decoder's table, the self-checking bench around the model, the reset test) |
 | `model/` | `vm_model`, the real-number model, and its Icarus testbenches for the 64-state sweep and the beam sweep |
 | `flow/` | the stock OpenROAD flow's configuration for `vm_ctrl`, its constraints, the script that runs it and the timing script for each Liberty corner |
 | `benches/` | ngspice decks, the Tcl generators of the `ac`, `core` and `gm` decks, the `stab` and `iqcap` commands, post-scripts, and the bench's source and load parts |
 | `tcl/` | the measurement package `vmmeas`, synthesis and netlist conversion scripts, and the mismatch record's tables |
-| `tests/` | tcltest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | the two sign-off configurations (`vecmod`, the whole circuit, and `core`, the drawn core), the specification's locked limits and the pending list |
+| `tests/` | tcltest tests, the electromigration check of the drawn core (`em_check.py`, on KLayout's Python module), their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `signoff/` | the three sign-off configurations (`vecmod`, the whole circuit, `core`, the drawn core, and `macro`, the whole analog macro still to be drawn), the specification's locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings, which adds five corners to the sign-off one |
 | `doc/` | the datasheet and its plots (gnuplot scripts in `doc/plots/`), design review table, design notes, the corner crossings, the mismatch record and the model records |
 

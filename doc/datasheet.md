@@ -10,12 +10,12 @@ holdcurrent_vecmod is a 6-bit vector-modulator phase shifter for 2.40 to 2.4835 
 | INP, INN | input | RF input from a 100 ohm differential source, AC-coupled on chip |
 | OUTP, OUTN | output | source-follower outputs into the next stage's AC-coupled input, about 0.59 V DC at tt |
 | EN | input | enable, low is power-down |
-| IREF | input | 50 uA into the pin, opened by the IP when EN is low |
-| CLK | input | code clock, 50 MHz, gated by EN inside the IP |
+| IREF | input | 50 uA into the pin, opened by the IP when EN is low. The wake-up figure holds with up to 4 pF on the reference's line |
+| CLK | input | code clock, 50 MHz. The register sees it only while EN is high and the decoded code differs from the registered one |
 | RST_N | input | asynchronous reset of the steering register to code 0, active low |
 | CODE<5:0> | input | phase code, the output lags by CODE x 5.625 degrees |
 
-CLK, RST_N and CODE<5:0> belong to the steering logic (`vm_ctrl`), which decodes the code into a sign and a 5-bit magnitude for each axis and registers them. The analog subcircuit `vecmod` in `spice/vecmod.spice` has the other ports of the table and takes the register's outputs SI, MI<4:0>, SQ and MQ<4:0> in place of the three logic ports. The `ac` and `noise` benches drive those steering inputs directly, through 1 kOhm for the register's output resistance, and `func` runs the logic in Icarus beside the transistors. EN is treated as synchronous to CLK, and a code presented while EN is low is loaded on the first clock edge after EN rises.
+CLK, RST_N and CODE<5:0> belong to the steering logic (`vm_ctrl`), which decodes the code into a sign and a 5-bit magnitude for each axis and registers them. The analog subcircuit `vecmod` in `spice/vecmod.spice` has the other ports of the table and takes the register's outputs SI, MI<4:0>, SQ and MQ<4:0> in place of the three logic ports. The `ac` and `noise` benches drive those steering inputs directly, through 1 kOhm for the register's output resistance, and `func` runs the logic in Icarus beside the transistors. EN is treated as synchronous to CLK, and a code presented while EN is low is loaded on the first clock edge after EN rises. The register is clocked only while EN is high and the state decoded from CODE differs from the registered one. With a held code, or in power-down, only the clock gate's latch sees CLK, so the logic puts no 50 MHz line spectrum on the supply, whose 48th and 49th harmonics would fall at 2.40 and 2.45 GHz. Reset still sets code 0.
 
 ## Operating conditions
 
@@ -25,7 +25,7 @@ CLK, RST_N and CODE<5:0> belong to the steering logic (`vm_ctrl`), which decodes
 | Temperature | -40 to 85 C |
 | Source | 100 ohm differential |
 | Load | the next stage's input: 1 pF coupling, 20 kOhm bias to 1.0 V, an LVT follower on its own supply |
-| Reference | 50 uA into IREF |
+| Reference | 50 uA into IREF, from a source whose line carries 2 pF in every bench |
 | Code clock | 50 MHz |
 
 The specification is signed off at three corners.
@@ -40,34 +40,35 @@ The specification is signed off at three corners.
 
 Gain and phase are those of the differential output (OUTP - OUTN) over the differential input at the pins (INP - INN), with the 100 ohm source driving the pins and the load copy on the outputs. Because the input is taken at the pins, the source's own divider is not part of the gain. A code lags code 0 by CODE x 5.625 degrees when it is ideal. The phase error of a code is its phase plus CODE x 5.625 degrees, less the offset that all codes share (their circular mean), and the gain error is its gain less the mean gain of the 64 codes. RMS errors are taken over the 64 codes at 2.40, 2.44 and 2.4835 GHz, and the worst of the three is the figure. The average gain is the mean of the 64 gains in dB at 2.44 GHz.
 
-The polyphase filter and the 62 cells are drawn as one block, `vm_core`, and every figure marked "extracted core" comes from its extracted netlist. Extraction gives capacitance only, because Magic extracts no wire resistance and no inductance. The blocks around the core (bias, buffer, drivers, summing stage) are schematics with estimated wire loads.
+The polyphase filter and the 62 cells are drawn as one block, `vm_core`, and every figure marked "extracted core" comes from its extracted netlist. Extraction gives capacitance only, with no wire resistance and no inductance. The blocks around the core (bias, buffer, drivers, summing stage) are schematics with estimated wire loads. The effect of the core's wire resistance is recorded outside the sign-off by `make ground-drop` (below).
 
 ## Specification
 
-The figures are from the whole CI run (`.ci/run` on a clean clone of commit 3f0879e, 2026-12-21), whose two sign-off runs both ended with SIGNOFF PASS. Where a cell gives a range, the row was run with eight fixed-seed mismatch samples at each corner, and the range spans the eight. "Extracted core" means that `vm_core` (the polyphase filter and the 62 cells) is simulated from its extracted netlist and the other blocks from their schematics with estimated wire loads. Model figures come from the real-number model against a .ac of the transistors with the extracted core, at the same corner and without mismatch.
+The figures are from the whole CI run (`.ci/run` on a clean clone of commit b80076a, 2026-12-21), whose sign-off runs of `signoff/vecmod.toml` and `signoff/core.toml` both ended with SIGNOFF PASS. Where a cell gives a range, the row was run with eight fixed-seed mismatch samples at each corner, and the range spans the eight. "Extracted core" means that `vm_core` (the polyphase filter and the 62 cells) is simulated from its extracted netlist and the other blocks from their schematics with estimated wire loads. Model figures come from the real-number model against a .ac of the transistors with the extracted core, at the same corner and without mismatch. Every bench puts 2 pF of line capacitance on IREF.
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| RMS phase error (deg), `rms_phase_err` | at most 4.0 | 0.57 to 0.85 | 0.36 to 0.81 | 0.42 to 0.69 | extracted core | CI, 3f0879e |
-| RMS gain error (dB), `rms_gain_err` | at most 1.0 | 0.09 to 0.14 | 0.07 to 0.13 | 0.07 to 0.12 | extracted core | CI, 3f0879e |
-| Average gain at 2.44 GHz (dB), `avg_gain` | at least -10 | -3.84 to -2.73 | -2.28 to -0.97 | -5.15 to -4.18 | extracted core | CI, 3f0879e |
-| Supply current spread over 64 states (%), `idd_spread` | at most 3 | 0.04 to 0.08 | 0.02 to 0.04 | 0.08 to 0.13 | extracted core | CI, 3f0879e |
-| Wake-up time (ns), `wake_time` | at most 150 | 45.1 | 53.3 | 38.5 | extracted core | CI, 3f0879e |
-| Power-down current (uA), `pd_current` | at most 2, at ff | | | 0.42 | extracted core, logic as routed cells | CI, 3f0879e |
-| Enabled power (mW), `power` | at most 22, at tt | 18.4 | | | extracted core | CI, 3f0879e |
-| Largest step error of 8 registered codes (deg), `function_tt` and `function` | at most 5.625 | 1.02 | 0.40 | 0.40 | extracted core, logic in Icarus | CI, 3f0879e |
-| Phase margin of the bias loops (deg), `bias_stability` | at least 60 | 109.9 | 79.9 | 112.6 | schematic | CI, 3f0879e |
-| Model against transistors, difference of RMS phase errors (deg), `model_match` | at most 1.0 | 0.022 | 0.009 | 0.016 | model and extracted core | CI, 3f0879e |
-| Failed checks of the logic's bench (2,352 checks), `logic_bench` | 0 | 0 | | | RTL and model in Icarus | CI, 3f0879e |
-| Outputs unknown after reset (1,008 samples), `logic_reset` | 0 | 0 | | | RTL in Icarus | CI, 3f0879e |
-| Violations after detailed routing, `route_clean` | 0 | 0 | | | stock OpenROAD flow | CI, 3f0879e |
-| Worst setup or hold slack at the slow corner, 5% derate (ns), `slack_slow` | at least 0 | 1.178 | | | routed logic, OpenSTA | CI, 3f0879e |
-| Worst setup or hold slack at the fast corner, 5% derate (ns), `slack_fast` | at least 0 | 0.393 | | | routed logic, OpenSTA | CI, 3f0879e |
-| RMS phase error in the core's own bench (deg), `core_rms_phase_err` | at most 4.0 | 0.59 | 0.33 | 0.38 | extracted core | CI, 3f0879e |
-| Stretch: RMS phase error (deg), `rms_phase_err_stretch` | at most 2.5 | 0.85 | 0.81 | 0.69 | extracted core | CI, 3f0879e |
-| Stretch: input 1 dB compression (dBm), `ip1db` | at least -8, at tt | -14.4, missed | | | extracted core | CI, 3f0879e |
+| RMS phase error (deg), `rms_phase_err` | at most 4.0 | 0.54 to 0.87 | 0.38 to 0.66 | 0.39 to 0.60 | extracted core | CI, b80076a |
+| RMS gain error (dB), `rms_gain_err` | at most 1.0 | 0.09 to 0.14 | 0.07 to 0.11 | 0.08 to 0.10 | extracted core | CI, b80076a |
+| Average gain at 2.44 GHz (dB), `avg_gain` | at least -10 | -3.95 to -2.80 | -2.39 to -1.04 | -5.26 to -4.25 | extracted core | CI, b80076a |
+| Supply current spread over 64 states (%), `idd_spread` | at most 3 | 0.04 to 0.08 | 0.02 to 0.05 | 0.08 to 0.14 | extracted core | CI, b80076a |
+| Wake-up time (ns), `wake_time` | at most 150 | 60.3 | 77.9 | 48.4 | extracted core | CI, b80076a |
+| Power-down current (uA), `pd_current` | at most 2, at ff | | | 0.42 | extracted core, logic as routed cells | CI, b80076a |
+| Enabled power (mW), `power` | at most 22, at tt | 18.4 | | | extracted core | CI, b80076a |
+| Largest step error of 8 registered codes (deg), `function_tt` and `function` | at most 5.625 | 1.01 | 0.39 | 0.39 | extracted core, logic in Icarus | CI, b80076a |
+| Phase margin of the bias loops (deg), `bias_stability` | at least 60 | 109.9 | 79.9 | 112.6 | schematic | CI, b80076a |
+| Model against transistors, difference of RMS phase errors (deg), `model_match` | at most 1.0 | 0.021 | 0.009 | 0.016 | model and extracted core | CI, b80076a |
+| Failed checks of the logic's bench (3,499 checks), `logic_bench` | 0 | 0 | | | RTL and model in Icarus | CI, b80076a |
+| Outputs unknown after reset (1,008 samples), `logic_reset` | 0 | 0 | | | RTL in Icarus | CI, b80076a |
+| Violations after detailed routing, `route_clean` | 0 | 0 | | | stock OpenROAD flow | CI, b80076a |
+| Worst setup or hold slack at the slow corner, 5% derate (ns), `slack_slow` | at least 0 | 1.093 | | | routed logic, OpenSTA | CI, b80076a |
+| Worst setup or hold slack at the fast corner, 5% derate (ns), `slack_fast` | at least 0 | 0.384 | | | routed logic, OpenSTA | CI, b80076a |
+| RMS phase error in the core's own bench (deg), `core_rms_phase_err` | at most 4.0 | 0.58 | 0.33 | 0.39 | extracted core | CI, b80076a |
+| RMS phase error of the whole macro (deg), `macro_rms_phase_err` | at most 4.0, at tt | 0.60, open | | | schematic, the macro is not drawn yet | CI, b80076a |
+| Stretch: RMS phase error (deg), `rms_phase_err_stretch` | at most 2.5 | 0.87 | 0.66 | 0.60 | extracted core | CI, b80076a |
+| Stretch: input 1 dB compression (dBm), `ip1db` | at least -8, at tt | -14.4, missed | | | extracted core | CI, b80076a |
 
-The bias loops lie in `vm_bias`, which stays a schematic. The core's own row comes from its separate configuration, with the core between its own buffer and summing stage and without mismatch. The logic's rows are judged once and stand in the tt column: the bench and the reset test run in Icarus, and the flow's timing uses the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd, one corner loaded at a time, on the routed layout with the 50 MHz clock. The slow corner's worst path is a setup path to MI[0] (hold 1.427 ns), and the fast corner's is the clock gate's hold check (setup 3.098 ns). The input compression point is a stretch row that the design does not aim at, because the buffer overdrive it needs would cost 6 dB of gain.
+The bias loops lie in `vm_bias`, which stays a schematic. The core's own row comes from its separate configuration, with the core between its own buffer and summing stage and without mismatch. The macro's row stands in `signoff/pending` until the whole analog macro is drawn, because a row of a configuration of kind analog is met only on a layout. The logic's rows are judged once and stand in the tt column: the bench and the reset test run in Icarus, and the flow's timing uses the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd, one corner loaded at a time, on the routed layout with the 50 MHz clock. The clock gate's latch borrows 5.55 ns at the slow corner, and its gating setup on the AND keeps 2.83 ns. The input compression point is a stretch row that the design does not aim at, because the buffer overdrive it needs would cost 6 dB of gain.
 
 ## The project's own rows
 
@@ -75,25 +76,37 @@ These rows keep cases from the design reviews and the corner crossings as gates.
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Output DC across the 64 states (mV), `output_dc_spread` | at most 10 | 0.57 | 0.23 | 1.11 | extracted core | CI, 3f0879e |
-| Lowest switch source over code steps 10 to 11 and 15 to 16 (V), `switch_source` | at least 0.55 | 0.82 | 0.69 | 0.95 | extracted core | CI, 3f0879e |
-| The same at ss and 85 C (V), `switch_source_hot` | at least 0.55 | | 0.66 | | extracted core | CI, 3f0879e |
-| Largest step on VCAS over those steps (mV), `vcas_step` | at most 5 | 1.40 | 1.20 | 1.50 | extracted core | CI, 3f0879e |
-| Largest step on VG over those steps (mV), `vg_step` | at most 5 | 0.09 | 0.08 | 0.09 | extracted core | CI, 3f0879e |
-| Filter image ratio on the array, eight samples (%), `image_ratio_array` | at most 2 | 1.14 to 1.55 | 0.23 to 0.46 | 0.43 to 0.62 | extracted core | CI, 3f0879e |
-| The same at ss and 85 C (%), `image_ratio_hot` | at most 2 | | 1.00 | | extracted core | CI, 3f0879e |
-| Filter image ratio in `frontend`, code 9 (%), `image_ratio` | at most 2 | 1.23 | 0.31 | 0.51 | extracted core | CI, 3f0879e |
-| Mean gm current against the replica's (%), `gm_follows_replica` | within 5 | 0.36 | -0.58 | 1.92 | schematic | CI, 3f0879e |
-| Model against transistors, largest phase difference of a state, no offset removed (deg), `model_phase_diff` | at most 0.55 | 0.379 | 0.313 | 0.461 | model and extracted core | CI, 3f0879e |
-| Model against transistors, largest gain difference of a state (dB), `model_gain_diff` | at most 0.10 | 0.076 | 0.068 | 0.082 | model and extracted core | CI, 3f0879e |
-| The model's own RMS phase error (deg), `model_phase_tt` | at most 4.0 | 0.565 | | | model | CI, 3f0879e |
-| RMS phase error of the core at tt (deg), `core_phase_tt` | at most 4.0 | 0.59 | | | extracted core | CI, 3f0879e |
-| Extracted I to Q coupling of the filter outputs (fF), `iq_coupling` | at most 2 | 0.363 | | | extracted core | CI, 3f0879e |
-| Spread of the four filter outputs' extracted totals (fF), `output_cap_balance` | at most 1.5 | 0.038 | | | extracted core | CI, 3f0879e |
+| Output DC across the 64 states (mV), `output_dc_spread` | at most 10 | 0.57 | 0.23 | 1.10 | extracted core | CI, b80076a |
+| Lowest switch source over code steps 10 to 11 and 15 to 16 (V), `switch_source` | at least 0.55 | 0.82 | 0.69 | 0.95 | extracted core | CI, b80076a |
+| The same at ss and 85 C (V), `switch_source_hot` | at least 0.55 | | 0.66 | | extracted core | CI, b80076a |
+| Largest step on VCAS over those steps (mV), `vcas_step` | at most 5 | 1.33 | 1.15 | 1.43 | extracted core | CI, b80076a |
+| Largest step on VG over those steps (mV), `vg_step` | at most 5 | 0.09 | 0.08 | 0.09 | extracted core | CI, b80076a |
+| Filter image ratio on the array, eight samples (%), `image_ratio_array` | at most 2 | 0.96 to 1.59 | 0.31 to 0.66 | 0.41 to 0.84 | extracted core | CI, b80076a |
+| The same at ss and 85 C (%), `image_ratio_hot` | at most 2 | | 1.00 | | extracted core | CI, b80076a |
+| Filter image ratio in `frontend`, code 9 (%), `image_ratio` | at most 2 | 1.23 | 0.31 | 0.52 | extracted core | CI, b80076a |
+| Mean gm current against the replica's (%), `gm_follows_replica` | within 5 | 0.36 | -0.58 | 1.92 | schematic | CI, b80076a |
+| Model against transistors, largest phase difference of a state, no offset removed (deg), `model_phase_diff` | at most 0.55 | 0.378 | 0.311 | 0.464 | model and extracted core | CI, b80076a |
+| Model against transistors, largest gain difference of a state (dB), `model_gain_diff` | at most 0.10 | 0.079 | 0.070 | 0.085 | model and extracted core | CI, b80076a |
+| The model's own RMS phase error (deg), `model_phase_tt` | at most 4.0 | 0.562 | | | model | CI, b80076a |
+| RMS phase error of the core at tt (deg), `core_phase_tt` | at most 4.0 | 0.58 | | | extracted core | CI, b80076a |
+| Extracted I to Q coupling of the filter outputs (fF), `iq_coupling` | at most 2 | 0.363 | | | extracted core | CI, b80076a |
+| Spread of the four filter outputs' extracted totals (fF), `output_cap_balance` | at most 1.5 | 0.011 | | | extracted core | CI, b80076a |
+| Current that the reference source gives the opened IREF pin in power-down (uA), `iref_pd_current` | at most 0.1, at ff | | | 0.0009 | extracted core, logic as routed cells | CI, b80076a |
+| Register clock pulses over 100 held cycles of code (`idle_clock`) | 0 | 0 | | | RTL in Icarus | CI, b80076a |
 
-`gm` opens the core in place and stays on the schematic, so that it can name every gm device. A capacitance-only extraction cannot change a DC current.
+`gm` opens the core in place and stays on the schematic, so that it can name every gm device. A capacitance-only extraction cannot change a DC current. `stab` also opens the reference unit's loop through the IREF switch and the line, which no row holds: 90.2, 76.5 and 90.6 degrees at tt, ss and ff.
 
-Five planted faults were caught in the same run: the Q steering lines crossed (`core_phase_tt`, 103.5 degrees) and two steering taps exchanged in the layout script (LVS) in the core's configuration, and in the whole circuit's the I drivers of bits 3 and 4 exchanged (`model_phase_tt`, 7.77 degrees), the model reading its table one code late (`model_phase_diff`, 6.66 to 6.84 degrees) and one step of the decoder's cosine table off by one (`logic_bench`, 220 failed checks).
+The core's supply and row wiring is checked in CI by `make em`: each of the 188 DC paths of `layout/vm_core_paths.txt` carries at most half the kit's average-current limit at 90 C in the built GDS, the tightest being the TAP trunk (3.2 mA on 1.0 um of metal4, 94% of the half limit), sized for the gain taper. The design notes give the table of paths.
+
+Five planted faults were caught in the same run: the Q steering lines crossed (`core_phase_tt`, 103.5 degrees) and two steering taps exchanged in the layout script (LVS) in the core's configuration, and in the whole circuit's the I drivers of bits 3 and 4 exchanged (`model_phase_tt`, 7.76 degrees), the model reading its table one code late (`model_phase_diff`, 6.67 to 6.85 degrees) and one step of the decoder's cosine table off by one (`logic_bench`, 224 failed checks).
+
+## Wire resistance of the core
+
+The sign-off extracts capacitance only. `make ground-drop` extracts the core with wire resistance in a scratch configuration and runs the 64 states at 2.44 GHz at tt beside the capacitance-only core. At commit b80076a the supply current reads 10.02 against 10.24 mA (-2.1%) and the average gain -4.59 against -3.61 dB (-0.98 dB), and the highest source terminal of a gm device sits 4.2 mV above the VSS pin. About 0.45 dB of the loss lies in the resistance of the signal lines, and most of the rest in the resistance that the extraction gives each gm device's source, which the schematic replica of the bias does not have. The plan's target of 1% and 0.3 dB is missed and stands in `signoff/pending`.
+
+## Wake-up and the reference line
+
+In power-down the IP opens IREF, and the reference's line charges to the reference's own supply. When EN rises, the IREF switch stays open and the reference mirror's gate stays pulled down for a fixed delay (9.3, 11.5 and 7.9 ns at tt, ss and ff), while a clamp that the mirror does not copy drains the line to its operating level. The fast-charge timer takes its current from a mirror of its own. The line's charge therefore never reaches the bias lines. Every bench puts 2 pF on the line. With 2 pF the fast charge ends 3.3 ns at most after its time without the line, never before, and VIN's peak and VCAS 150 ns after EN agree with the run without the line within 1.7 mV. The wake-up holds in the same way up to 4 pF on the line at ff, the limiting corner, and up to 5 pF at tt and 7 pF at ss. With 5 pF at ff the wake-up row still reads 45.5 ns, but the fast charge ends 5.7 ns early and VCAS overshoots by 33 mV, so a line above 4 pF is outside this datasheet. These figures come from `signoff sim signoff/vecmod.toml wake --samples 0` with the line's capacitance changed in a scratch copy of the bench, and from a deck of the bias, buffer and filter alone, at commit af73d14. The reference source delivers at most 0.1 uA into the opened pin in power-down (own row `iref_pd_current`).
 
 ## The real-number model
 
@@ -105,14 +118,14 @@ where m_k is the magnitude bit, s the axis's sign bit and R_k(f) the complex res
 
 | Model parameter | tt | ss | ff |
 |---|---|---|---|
-| Wake-up delay (ns) | 2.85 | 6.96 | 1.51 |
-| Wake-up time constant (ns) | 14.28 | 15.72 | 12.42 |
-| Within 0.5 dB of the settled output, after EN (ns) | 44.0 | 52.3 | 37.3 |
-| RMS phase error of the model's 64 states (deg) | 0.565 | 0.295 | 0.330 |
-| RMS phase error of the transistors' 64 states (deg) | 0.587 | 0.304 | 0.345 |
-| RMS gain error, model and transistors (dB) | 0.101 and 0.099 | 0.069 and 0.064 | 0.074 and 0.067 |
+| Wake-up delay (ns) | 15.11 | 19.76 | 12.32 |
+| Wake-up time constant (ns) | 15.31 | 19.82 | 12.08 |
+| Within 0.5 dB of the settled output, after EN (ns) | 59.2 | 76.9 | 47.1 |
+| RMS phase error of the model's 64 states (deg) | 0.562 | 0.297 | 0.334 |
+| RMS phase error of the transistors' 64 states (deg) | 0.584 | 0.306 | 0.350 |
+| RMS gain error, model and transistors (dB) | 0.101 and 0.098 | 0.070 and 0.064 | 0.075 and 0.068 |
 
-Source: `model` in CI at commit 3f0879e, 2.44 GHz, no mismatch. The model's wake-up ends within 1.2 ns of the `wake` bench's at every corner. From 2.3 to 2.6 GHz, with a table every 20 MHz, the model's RMS phase error stays within 0.022 degrees of the transistors' and its largest phase difference of a state below 0.39 degrees (`make model-band` at tt, recorded with the beam sweep in the model records).
+Source: `model` in CI at commit b80076a, 2.44 GHz, no mismatch, except the wake-up at ss, which comes from `signoff sim signoff/vecmod.toml model --corner ss --samples 0` after the bench's transient was lengthened from 80 to 140 ns. In the CI run the fast charge at ss ended near the end of the 80 ns transient, and the fit took the plateau before it as the settled output (31.7 ns of delay and 2.3 ns of time constant, settled at 38.2 ns against the `wake` bench's 77.9 ns). The model's wake-up now ends within 1.3 ns of the `wake` bench's at every corner. From 2.3 to 2.6 GHz, with a table every 20 MHz, the model's RMS phase error stays within 0.022 degrees of the transistors' and its largest phase difference of a state below 0.39 degrees (`make model-band` at tt at commit c9e86d8, recorded with the beam sweep in the model records, before the repairs of the review of the built IP).
 
 ## Noise figure
 
@@ -138,7 +151,7 @@ Most of the noise is made after the array. In a scratch copy of the tt run that 
 
 ## Plots
 
-The plots come from `make plots` at commit c9e86d8, which runs `signoff sim signoff/vecmod.toml ac --corner tt --samples 0`, `signoff sim signoff/vecmod.toml wake --corner tt --samples 0` and `make model-band`, extracts the data with `tcl/plot_data.tcl` and draws the plots with the gnuplot scripts in `doc/plots/`. The first four came out the same, byte for byte, as from the first such run at commit e7760a1. All are on the extracted core at tt without mismatch, and the last one also from the model. `make plots` needs gnuplot (`apt-get install -y gnuplot-nox`).
+The plots predate the repairs of the review of the built IP: the redrawn core's wiring, the IREF line's delay and clamp, and the change-gated clock. `make plots` was not run again. The wake-up plot in particular shows the bias before the repair, whose wake-up at tt was 45.1 ns against 60.3 ns now. The plots come from `make plots` at commit c9e86d8, which runs `signoff sim signoff/vecmod.toml ac --corner tt --samples 0`, `signoff sim signoff/vecmod.toml wake --corner tt --samples 0` and `make model-band`, extracts the data with `tcl/plot_data.tcl` and draws the plots with the gnuplot scripts in `doc/plots/`. The first four came out the same, byte for byte, as from the first such run at commit e7760a1. All are on the extracted core at tt without mismatch, and the last one also from the model. `make plots` needs gnuplot (`apt-get install -y gnuplot-nox`).
 
 ![The 64 states at 2.44 GHz](states_polar.png)
 
@@ -164,4 +177,4 @@ RMS phase and gain error of the 64 states from 2.3 to 2.6 GHz, the real-number m
 
 ![The drawn core](vm_core_layout.png)
 
-The polyphase filter and the 62 cells, drawn together as `vm_core` (130 x 192 um). The picture is drawn from the GDS by `make layout-plot` and was committed at 9565c4a.
+The polyphase filter and the 62 cells, drawn together as `vm_core` (130 x 192 um), with the metal5 ground grid over the array. The picture is drawn from the GDS by `make layout-plot` and was committed at b102b06.

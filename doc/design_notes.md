@@ -160,3 +160,19 @@ Widening every TAP row line to 0.6 um raised TAP's extracted capacitance from 11
 With the IREF delay in `vm_bias`, the 64-state `ac` run at tt had not finished after 20 minutes, against about 1.5 minutes before. From the third state on, ngspice's dynamic and true gmin stepping failed and every operating point ended in source stepping, 20 to 70 s each. Scratch runs of five states with one change each showed that a nodeset of ENR alone removed the failures, that the clamp's inner nodes and the width of the IREF switch moved the time from case to case, and that the PB pull-up gated by ENR was the change that broke convergence. That pull-up is again gated by ENI, as before the repair. While NRG is held low until ENR, nothing draws from PB and it rests at the level of its diode, so the line's charge still cannot reach it. The 64 states at tt now take 236 s on a loaded machine, against 148 s for the bias before the repair in the same deck, with no failed gmin stepping.
 
 With mismatch samples the runs at tt still took up to 14 minutes, because some samples again ended in gmin and source stepping. A nodeset of ENR alone at 1.8 V had made five states converge in 2 to 3 s each in the scratch runs, so `vecmod` now carries `.nodeset v(xbias.enr)=1.8`. ENR is high in every enabled operating point, so the nodeset only sets the first guess, and in power-down the solution still finds it low. The eight samples at tt then ran their 64 states each with no failed stepping, in about 190 s a run with ten runs sharing the machine, and the wake-up at tt was unchanged at 60.25 ns (`signoff sim signoff/vecmod.toml ac --corner tt --samples 8` and `wake --corner tt --samples 0` at commit 8fd8006 with the nodeset added).
+
+## The ground-drop record misses its 1% and 0.3 dB
+
+`make ground-drop` extracts the core with wire resistance in a scratch configuration and runs the 64 states at 2.44 GHz at tt beside the core extracted with capacitance only. The resistive netlist holds 36,054 resistors above 100 kOhm, almost all of them on VSS, and every one lies in parallel with a lower path: no piece of VSS reaches the VSS node only through them, so the netlist is simulated as extracted. On the redrawn core (commit b80076a) it gives:
+
+| 64 states at 2.44 GHz, tt | Capacitance only | With wire resistance | Before the redraw, with wire resistance |
+|---|---|---|---|
+| Mean supply current (mA) | 10.236 | 10.022 (-2.09%) | 9.449 against 10.225 (-7.59%) |
+| Average gain (dB) | -3.609 | -4.591 (-0.98 dB) | -5.413 against -3.499 (-1.91 dB) |
+| Highest VSS piece, a gm device's source terminal (mV) | 0 | 4.23 | 21.0 |
+
+The record therefore misses the plan's 1% and 0.3 dB, and it stands in `signoff/pending`. Two causes remain, and neither is in the ground wiring. Scratch runs of code 0 with one class of nets shorted put 0.45 dB of the loss in the resistance of the signal lines (filter outputs, summing lines and the poly of the gm gates), which the review of the built IP found consistent with the image ratio. The rest comes from the 92.5 ohm that Magic extracts inside each gm device's source, which lifts every source terminal 2.8 mV above its metal and takes about 2% of the cells' current, while the VG replica in `vm_bias` is still a schematic and has no such resistance. The netlist has one port node for the two VSS pins, so this record sees the core through one pin and reads 4.23 mV where the .op with both pins read 3.46 mV. The replica will be drawn and extracted with the macro, which should take the current's share back, and the signal lines' share needs a record of its own before any line is widened.
+
+## The model's wake-up fit ended before the fast charge did
+
+With the IREF delay, FC ends about 78 ns after EN at ss, and the `model` bench's transient of the front end stopped 78 ns after EN, with its settled window over the last 10 ns. At ss in the CI run of commit b80076a the fit therefore took the plateau before FC's release as the settled output, and gave a delay of 31.7 ns and a time constant of 2.3 ns, so the model settled at 38.2 ns against the `wake` bench's 77.9 ns. No row holds the model's wake-up. The transient now runs to 140 ns, and the fit gives 19.8 ns and 19.8 ns, settled at 76.9 ns at ss, and 59.2 ns at tt as before (`signoff sim signoff/vecmod.toml model --samples 0` at tt and ss).
