@@ -127,7 +127,7 @@ Before the core was drawn, the plan, the specification and the first circuit wer
 Review of the built IP
 ----------------------
 
-With every row met on the extracted core, the built IP was read again as a design review reads it: the leaf netlists, the layout script and its GDS, the benches and the documents, with via cuts counted in the GDS, the core's ground modelled by hand, and scratch simulations (an operating-point scan at ss, the core extracted with and without wire resistance at tt, and ``vm_bias`` alone waking up with capacitance on IREF). CI below means the clean-clone run of commit 257b58b on 2026-12-21.
+With every row met on the extracted core, the built IP was read again as a design review reads it: the leaf netlists, the layout script and its GDS, the benches and the documents, with via cuts counted in the GDS, the core's ground modelled by hand, and scratch simulations (an operating-point scan at ss, the core extracted with and without wire resistance at tt, and ``vm_bias`` alone waking up with capacitance on IREF). CI below means the clean-clone run of commit b80076a on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -142,22 +142,22 @@ With every row met on the extracted core, the built IP was read again as a desig
      - Each row of the core reached its TAP, SUMP, SUMN and VSS trunks through one via2 and one via3 cut. A parked row puts 1.02 mA at tt and 1.11 mA at ff through its TAP stack, 2.1 to 2.3 times the kit's 0.48 mA a cut.
      - high
      - The core's supply and row wiring is redrawn with via arrays on every row stack (six cuts on TAP, nine on VSS), wider VSS rows, the TAP trunk sized for the gain taper's 3.2 mA at ff, and a metal5 grid. The currents, widths and cuts are in a table in the design notes.
-     - ``make em`` in CI (``tests/em_check.py``, tested by ``tests/em.test``) measures the 188 listed paths in the built GDS against half the kit's limit at 90 C: CI_EM. The tightest is the TAP trunk at 94%.
+     - ``make em`` in CI (``tests/em_check.py``, tested by ``tests/em.test``) measures the 188 listed paths in the built GDS against half the kit's limit at 90 C: no path over its limit, with the TAP trunk the tightest at 94%. The tightest is the TAP trunk at 94%.
    * - BR-2
      - The array's ground was 0.3 um metal2 in each row, reached through single cuts from one pin, so the gm sources sat 10 to 23 mV above it. With wire resistance the core gave 9.45 against 10.22 mA and -5.47 against -3.52 dB at code 0 at tt.
      - high
      - A metal1 plate over each cell's gm sources, VSS rows of 1.53 um, both shields with a VSS pin, and a metal5 grid of six straps reaching the rows through via arrays. In a scratch .op of the resistive extraction the gm sources' metal rises at most 0.68 mV at tt and 0.79 mV at ff above the pins.
-     - ``make ground-drop``, outside CI (design notes): REC_SUMMARY. The record misses the plan's 1% and 0.3 dB, which stands in ``signoff/pending``.
+     - ``make ground-drop``, outside CI (design notes): at commit b80076a the supply current reads -2.09% and the average gain -0.98 dB against the capacitance-only core, and the highest gm source terminal 4.23 mV, against -7.59%, -1.91 dB and 21.0 mV before the redraw. The record misses the plan's 1% and 0.3 dB, which stands in ``signoff/pending``.
    * - BR-3
      - In power-down the IREF line charges to the reference's supply, and at EN its charge reached NRG. With 2 pF on the line FC ended 27 ns early and VCAS was 60 mV high 150 ns after EN, while the wake-up row still held by chance. The bench's reference source had no line capacitance.
      - medium
      - The bench's reference source carries 2 pF in every bench. At EN the IREF switch stays open and NRG pulled low for 9.3, 11.5 and 7.9 ns (tt, ss, ff) while an unmirrored diode clamp drains the line, and the fast-charge timer charges from a mirror of its own. FC now ends within 3.3 ns of its time without the line, never earlier, and holds so up to 4 pF at ff (design notes).
-     - ``wake`` at every corner with the 2 pF line (row ``wake_time``): CI_WAKE. ``stab`` also opens the reference unit's loop through the line (``iref_line_pm_deg``, 76.45 degrees at ss in CI).
+     - ``wake`` at every corner with the 2 pF line (row ``wake_time``): 60.25, 77.87 and 48.36 ns at tt, ss and ff. ``stab`` also opens the reference unit's loop through the line (``iref_line_pm_deg``, 76.45 degrees at ss in CI).
    * - BR-4
      - With EN high the register was clocked at 50 MHz whether the code changed or not, and the 48th and 49th harmonics fall at 2.40 and 2.45 GHz.
      - medium
      - The clock gate opens only while EN is high and the decoded state differs from the registered one, so a held code leaves only the gate's latch toggling. Giving the logic its own supply pins comes with the drawn macro.
-     - The logic bench counts the register's clock pulses over 100 held cycles in four codes (own row ``idle_clock``, at most 0): CI_IDLE. It checks on every edge that a change of state gives exactly one pulse and no change none.
+     - The logic bench counts the register's clock pulses over 100 held cycles in four codes (own row ``idle_clock``, at most 0): 0 pulses, against 100 on the RTL before. It checks on every edge that a change of state gives exactly one pulse and no change none.
 
 Review of the plan for the macro and the gain taper
 ---------------------------------------------------
@@ -177,14 +177,14 @@ The plan with its sections on the drawn macro and the gain taper was read agains
      - The plan drew the macro around the core as it was, with 0.55 to 1.1 mA through single cuts at ff, one 0.8 um VSS pin at 5.4 mA/um, and a capacitance-only sign-off that would pass the macro with BR-1 and BR-2 still there.
      - high
      - The core is redrawn as under BR-1 and BR-2, with a VSS pin 2.8 um wide on each shield.
-     - ``make em`` in CI, the ground-drop record, and ``iqcap`` on the redrawn core in CI: CI_IQCAP.
+     - ``make em`` in CI, the ground-drop record, and ``iqcap`` on the redrawn core in CI: ``iq_coupling`` 0.363 fF and ``output_cap_balance`` 0.011 fF.
    * - PR-3
      - Holding the IREF line near its operating voltage in power-down sinks the whole 50 uA reference, and absorbing its charge through the mirror at EN pulls PB down and ends FC within a few ns.
      - high
      - The line is left open in power-down. At EN a fixed delay from ENI keeps the switch open and NRG low while a clamp that PB does not mirror drains the line, and the timer's current comes from its own mirror.
-     - ``wake`` at every corner with 2 pF (as BR-3), and the own row ``iref_pd_current`` on what the reference source gives the opened pin in power-down, at most 0.1 uA at ff: CI_IREF.
+     - ``wake`` at every corner with 2 pF (as BR-3), and the own row ``iref_pd_current`` on what the reference source gives the opened pin in power-down, at most 0.1 uA at ff: 0.0009 uA.
    * - PR-5
      - Metal5 over one second-stage capacitor of the filter adds about 5 fF to one node, about 1.3% of image ratio.
      - medium
      - The metal5 grid starts 4.7 um above the filter's capacitors and covers none of them, and its straps sit 7.9 um from both the I and the Q trunks.
-     - ``iqcap`` in CI (``output_cap_balance``, CI_BALANCE) and the image ratio rows on the redrawn core: CI_IMAGE. The spread row on the filter's inner nodes comes with the macro's extraction.
+     - ``iqcap`` in CI (``output_cap_balance``, 0.011 fF) and the image ratio rows on the redrawn core: ``image_ratio_array`` at most 1.59% at tt with eight samples, ``image_ratio_hot`` 1.00% and ``image_ratio`` 1.23%. The spread row on the filter's inner nodes comes with the macro's extraction.
