@@ -25,16 +25,7 @@ puts $deck {
 .include $ROOT/benches/bench_parts.spice
 .options klu}
 puts $deck $bench_sources
-# steering sources, one a bit, through the register's output resistance
-foreach bit $bits {
-    set node [string tolower $bit]
-    puts $deck "v$node ${node}_drive 0 0"
-    puts $deck "r$node ${node}_drive $node 1k"
-}
-puts $deck "
-xdut inp inn outp outn en iref [string tolower $bits] vdd 0 vecmod
-xload outp outn vddl 0 vm_load
-"
+puts $deck [steering_and_dut]
 
 # One .ac a state. keepopinfo keeps the operating point that the .ac solves
 # first, because an explicit op would solve every state twice. The 168 points
