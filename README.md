@@ -34,7 +34,7 @@ The polyphase filter and the 62 cells are drawn together as `vm_core` (`doc/vm_c
 | Violations after detailed routing of the logic | 0 | 0 | | |
 | Worst slack of the routed logic at its slow and fast Liberty corners, 5% derate (ns) | at least 0 | 1.093 and 0.384 | | |
 
-Ranges are over the eight mismatch samples. The wake-up time moves in steps of one period of 2.44 GHz (0.41 ns). It is longer than the 45.1, 53.3 and 38.5 ns of the bias before, because the IREF switch now waits about 10 ns after EN while the reference's line is drained, and the wake-up figure holds with up to 4 pF on that line. The phase margins come from `stab`, whose loops lie in `vm_bias` and stay on the schematic. The input compression point is a stretch row that the design does not aim at, because the overdrive it needs would cost the buffer 6 dB of gain. Extraction costs 2.5 to 3.5 dB of average gain, mostly in the summing lines (146 fF each) and the filter outputs (58.3 fF each), and leaves the phase error where mismatch puts it. The model's row compares the real-number model with a .ac of the transistors at the same corner, without mismatch. The logic's rows are judged once, in Icarus and at the flow's own Liberty corners, and stand in the tt column. Both sign-off runs of CI for `signoff/vecmod.toml` and `signoff/core.toml` ended with SIGNOFF PASS.
+Ranges are over the eight mismatch samples. The wake-up time moves in steps of one period of 2.44 GHz (0.41 ns). It is longer than the 45.1, 53.3 and 38.5 ns of the bias before, because the IREF switch now waits about 10 ns after EN while the reference's line is drained, and the wake-up figure holds with up to 4 pF on that line. The phase margins come from `stab`, whose loops lie in `vm_bias` and stay on the schematic. The input compression point is a stretch row that the design does not aim at, because the overdrive it needs would cost the buffer 6 dB of gain. Extraction costs 2.5 to 3.5 dB of average gain against the schematic (runs at commit 27ce2ae and 3f0879e, before this drawing), mostly in the summing lines (146 fF each in the extraction of the redrawn core) and the filter outputs (58.3 fF each), and leaves the phase error where mismatch puts it. The model's row compares the real-number model with a .ac of the transistors at the same corner, without mismatch. The logic's rows are judged once, in Icarus and at the flow's own Liberty corners, and stand in the tt column. Both sign-off runs of CI for `signoff/vecmod.toml` and `signoff/core.toml` ended with SIGNOFF PASS. The sign-off's table marks every row of `signoff/vecmod.toml` "met on the schematic", because the bias, buffer, drivers and summing stage are still schematics, although the core inside those runs is its extracted netlist. The rows of `signoff/core.toml` are marked "met", on the extracted layout, and the macro's row stands open, met on the schematic only.
 
 `signoff/core.toml` signs the drawn core off on its own: DRC and LVS are clean (44 ports match), and its `core` bench, the `ac` deck with the extracted core between its own buffer and summing stage, gives an RMS phase error of 0.58, 0.33 and 0.39 degrees at tt, ss and ff without mismatch (row `core_rms_phase_err`, at most 4.0). Both planted faults of that configuration are caught, the Q steering lines crossed (`core_phase_tt`, 103.5 degrees) and two steering taps exchanged in the layout script (LVS). The core's supply and row wiring carries at most half the kit's electromigration limit at 90 C on each of the 188 DC paths that `layout/vm_core_paths.txt` lists, which `make em` measures in the built GDS in CI (the tightest is the TAP trunk at 94% of the half limit, for the gain taper's 3.2 mA at ff).
 

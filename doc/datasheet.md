@@ -44,7 +44,7 @@ The polyphase filter and the 62 cells are drawn as one block, `vm_core`, and eve
 
 ## Specification
 
-The figures are from the whole CI run (`.ci/run` on a clean clone of commit b80076a, 2026-12-21), whose sign-off runs of `signoff/vecmod.toml` and `signoff/core.toml` both ended with SIGNOFF PASS. Where a cell gives a range, the row was run with eight fixed-seed mismatch samples at each corner, and the range spans the eight. "Extracted core" means that `vm_core` (the polyphase filter and the 62 cells) is simulated from its extracted netlist and the other blocks from their schematics with estimated wire loads. Model figures come from the real-number model against a .ac of the transistors with the extracted core, at the same corner and without mismatch. Every bench puts 2 pF of line capacitance on IREF.
+The figures are from the whole CI run (`.ci/run` on a clean clone of commit b80076a, 2026-12-21), whose sign-off runs of `signoff/vecmod.toml` and `signoff/core.toml` both ended with SIGNOFF PASS. Where a cell gives a range, the row was run with eight fixed-seed mismatch samples at each corner, and the range spans the eight. "Extracted core" means that `vm_core` (the polyphase filter and the 62 cells) is simulated from its extracted netlist and the other blocks from their schematics with estimated wire loads. Model figures come from the real-number model against a .ac of the transistors with the extracted core, at the same corner and without mismatch. Every bench puts 2 pF of line capacitance on IREF. The sign-off's own table marks the rows of `signoff/vecmod.toml` "met on the schematic", because the blocks around the core are schematics, and the rows of `signoff/core.toml` "met", on the extracted layout.
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|

@@ -176,3 +176,11 @@ The record therefore misses the plan's 1% and 0.3 dB, and it stands in `signoff/
 ## The model's wake-up fit ended before the fast charge did
 
 With the IREF delay, FC ends about 78 ns after EN at ss, and the `model` bench's transient of the front end stopped 78 ns after EN, with its settled window over the last 10 ns. At ss in the CI run of commit b80076a the fit therefore took the plateau before FC's release as the settled output, and gave a delay of 31.7 ns and a time constant of 2.3 ns, so the model settled at 38.2 ns against the `wake` bench's 77.9 ns. No row holds the model's wake-up. The transient now runs to 140 ns, and the fit gives 19.8 ns and 19.8 ns, settled at 76.9 ns at ss, and 59.2 ns at tt as before (`signoff sim signoff/vecmod.toml model --samples 0` at tt and ss).
+
+## The gm deck refused the nodeset
+
+With the nodeset of ENR in `vecmod`, `make all` stopped at the `gm` deck: its generator opens `vecmod` in place and refused any dot card inside the subcircuit. The generator now carries `.nodeset` cards over to the deck's top level, where the names of `vecmod`'s nets stand unchanged, and still refuses any other card. `gm` at tt then read 0.36% as before (`signoff sim signoff/vecmod.toml gm --corner tt --samples 0` at commit b80076a).
+
+## A stale GDS during the drawing
+
+A scratch script wrote `build/layout/vm_core.gds` while the core was being redrawn, and `make layout` then did not rebuild it, because the rule depends only on the layout script, so one resistive extraction was of the wrong drawing. Every figure of the redrawn core in these notes comes from a GDS that was deleted and built again by `make layout`. The rule was left as it is, since no make target writes that file from anything else.
