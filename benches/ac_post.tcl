@@ -60,3 +60,6 @@ puts "outp_dc_max_v = [format %.4f [tcl::mathfunc::max {*}$outputs]]"
 puts "outp_dc_spread_mv = [format %.3f [expr {1e3 * ([tcl::mathfunc::max {*}$outputs] - [tcl::mathfunc::min {*}$outputs])}]]"
 puts "tap_min_v = [format %.4f [tcl::mathfunc::min {*}$taps]]"
 puts "image_pct = [format %.4f $imageWorst]"
+
+# operating points that fell back, a figure with no row
+puts "op_fallbacks = [vmmeas::bench_op_fallbacks]"

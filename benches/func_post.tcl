@@ -64,3 +64,6 @@ foreach code $codes error [dict get $result errors] {
     puts [format "code %2d  step error %7.3f deg" $code $error]
 }
 puts "step_err_max_deg = [format %.4f [dict get $result max_deg]]"
+
+# operating points that fell back, a figure with no row
+puts "op_fallbacks = [vmmeas::bench_op_fallbacks]"

@@ -68,3 +68,6 @@ puts "vcas_v = [format %.4f [value $plot v(vcas)]]"
 puts "sump_v = [format %.4f [value $plot v(sump)]]"
 puts "tap_v = [format %.4f [value $plot v(tap)]]"
 puts "idd_ma = [format %.4f [expr {-1e3 * [value $plot i(vdd)]}]]"
+
+# operating points that fell back, a figure with no row
+puts "op_fallbacks = [vmmeas::bench_op_fallbacks]"

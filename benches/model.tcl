@@ -72,6 +72,7 @@ set init [open [file join $folder .spiceinit] w]
 puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
 close $init
 
+set fallbacks 0
 proc run_deck {name text} {
     global folder
     foreach file [glob -nocomplain -directory $folder $name*.raw] {
@@ -89,6 +90,8 @@ proc run_deck {name text} {
     if {[regexp -nocase -line {^.*(error|singular|timestep too small|no convergence).*$} $log line]} {
         fail "$name: ngspice says '[string trim $line]', see $name.log"
     }
+    global fallbacks
+    incr fallbacks [vmmeas::op_fallbacks [file join $folder $name.log]]
 }
 
 # per-bit and 64-state .ac of the whole IP, in one deck
@@ -232,3 +235,4 @@ puts "wake_delay_ns = [format %.3f [expr {1e9 * $delay}]]"
 puts "wake_tau_ns = [format %.3f [expr {1e9 * $tau}]]"
 puts "wake_half_ns = [format %.3f [expr {1e9 * ([dict get $wake low_time] - $enable)}]]"
 puts "wake_settled_ns = [format %.3f [expr {1e9 * ([dict get $wake high_time] - $enable)}]]"
+puts "op_fallbacks = $fallbacks"

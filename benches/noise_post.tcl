@@ -23,3 +23,6 @@ foreach code [lsort -integer [dict keys $figures]] {
     puts "nf_db_code$code = [format %.2f [dict get $figures $code]]"
 }
 puts "nf_db = [format %.2f [tcl::mathfunc::max {*}[dict values $figures]]]"
+
+# operating points that fell back, a figure with no row
+puts "op_fallbacks = [vmmeas::bench_op_fallbacks]"

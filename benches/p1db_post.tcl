@@ -159,3 +159,6 @@ set outputDb [lagrange $xs [lmap out [lrange $outputs $low $high] {vmmeas::db $o
 puts "ip1db_dbm = [format %.3f $compression]"
 puts "gain_ss_db = [format %.3f $reference]"
 puts "vout_1db_mv = [format %.2f [expr {1e3 * pow(10.0, $outputDb / 20.0)}]]"
+
+# operating points that fell back, a figure with no row
+puts "op_fallbacks = [vmmeas::bench_op_fallbacks]"

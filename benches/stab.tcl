@@ -86,6 +86,7 @@ proc top_node {copy node ports} {
 }
 
 set margins {}
+set fallbacks 0
 dict for {loop setup} $loops {
     dict with setup {}
     set extra {}
@@ -131,6 +132,7 @@ quit
         puts stderr "stab: loop $loop: ngspice says '[string trim $line]', see stab_$loop.log"
         exit 1
     }
+    incr fallbacks [vmmeas::op_fallbacks [file join $folder stab_$loop.log]]
 
     # operating point: the copy's deck must be in fast charge, the replica's not
     set op [lindex [vmmeas::bench_plots stab_${loop}_op.raw "Operating Point" 1] 0]
@@ -161,3 +163,4 @@ quit
 
 set lowest [vmmeas::worst $margins smallest]
 puts "phase_margin_deg = [format %.2f [dict get $lowest value]]"
+puts "op_fallbacks = $fallbacks"

@@ -62,3 +62,6 @@ foreach {name step} $steps {
 puts "switch_source_min_v = [format %.4f $lowestSource]"
 puts "vcas_step_mv = [format %.3f $largestVcas]"
 puts "vg_step_mv = [format %.3f $largestVg]"
+
+# operating points that fell back, a figure with no row
+puts "op_fallbacks = [vmmeas::bench_op_fallbacks]"

@@ -38,7 +38,7 @@ proc run {name args} {
         set text $edited
     }
     spill [file join $folder deck.cir] $text
-    exec sh -c "cd '$folder' && ngspice -b deck.cir > ngspice.log 2>&1"
+    exec sh -c "cd '$folder' && ngspice -b deck.cir > run.log 2>&1"
     post $folder
 }
 
@@ -95,6 +95,21 @@ test gm-1.4 {the table holds every device once} -body {
     set figures [run table]
     regexp -all -line {^xc[iq]\d+_\d+\s+xmg[pn]\s} [dict get $figures output]
 } -result 124
+
+test gm-1.5 {the operating point's fallbacks are counted from the run's log} -body {
+    set figures [run table]
+    set log [file join $::scratch table run.log]
+    set chan [open $log a]
+    puts $chan "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNote: Starting dynamic gmin stepping"
+    close $chan
+    list [dict get $figures op_fallbacks] [dict get [post [file join $::scratch table]] op_fallbacks]
+} -result {0 1}
+
+test gm-1.6 {a run folder without its log fails} -body {
+    set figures [run nolog]
+    file delete [file join $::scratch nolog run.log]
+    dict get [post [file join $::scratch nolog]] code
+} -result 1
 
 # ngspice writes zeros for the probes of a device that is not there
 test gm-2.1 {a missing cell fails} -body {

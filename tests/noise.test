@@ -45,7 +45,7 @@ proc run {name args} {
     set chan [open [file join $folder case.cir] w]
     puts -nonewline $chan $text
     close $chan
-    exec sh -c "cd '$folder' && ngspice -b case.cir > ngspice.log 2>&1"
+    exec sh -c "cd '$folder' && ngspice -b case.cir > run.log 2>&1"
     post $folder
 }
 

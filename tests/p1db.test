@@ -34,7 +34,7 @@ proc run {name args} {
     set chan [open [file join $folder deck.cir] w]
     puts -nonewline $chan $text
     close $chan
-    exec sh -c "cd '$folder' && ngspice -b deck.cir > ngspice.log 2>&1"
+    exec sh -c "cd '$folder' && ngspice -b deck.cir > run.log 2>&1"
     post $folder
 }
 

@@ -8,7 +8,7 @@ namespace eval ::vmmeas {
         spice_value subckt_lines subckt_capacitors coupling net_totals net_pieces isolated_pieces gated_devices \
         double_injection phase_margin \
         noise_figure noise_plot_figure bit_response largest_difference half_range envelope wake_fit \
-        sta_paths sta_worst route_violations
+        sta_paths sta_worst route_violations op_fallbacks bench_op_fallbacks
     variable home [file dirname [file normalize [info script]]]
 }
 
@@ -179,7 +179,7 @@ proc ::vmmeas::correlation {xs ys} {
 }
 
 apply {{home} {
-    foreach part {raw fit states netlist loop figures noise model flow} {
+    foreach part {raw fit states netlist loop figures noise model flow log} {
         source [file join $home $part.tcl]
     }
 }} $::vmmeas::home
