@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := vm_inbuf vm_ppf vm_cell vm_drv vm_sum vm_bias
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-AC_RUN := build/signoff/vecmod.sim.ac/spec/ac/tt
+AC_RUN := build/signoff/vecmod.sim.ac/spec/ac/tt_temp_27.0
 
 .PHONY: all netlists benches ac check signoff pending clean
 all: netlists rtl table synth flow benches
@@ -41,9 +41,12 @@ build/benches/gm.sp: benches/gm_gen.tcl benches/decode_table.tcl benches/deck_pa
 	tclsh benches/gm_gen.tcl build/ctrl/decode_table.txt $@.partial
 	mv $@.partial $@
 
-# the 64-state .ac run at the typical corner, with its state table
-ac: all
-	signoff sim signoff/vecmod.toml ac --corner tt --samples 0
+# The main job: the 64-state .ac run at the typical corner, with its state
+# table. It builds only what the deck reads, so neither the logic's netlist nor
+# its flow, and the temperature is pinned so that the hot image-ratio row
+# does not add a second run.
+ac: netlists layout build/benches/ac.sp
+	signoff sim signoff/vecmod.toml ac --corner tt --samples 0 --at temp=27
 	SIGNOFF_DIR=$(AC_RUN) tclsh benches/ac_post.tcl
 
 # everything CI runs
