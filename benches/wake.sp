@@ -38,8 +38,8 @@ xdut inp inn outp outn en iref si mi0 mi1 mi2 mi3 mi4 sq mq0 mq1 mq2 mq3 mq4 vdd
 xload outp outn vddl 0 vm_load
 
 .control
-save v(outp) v(outn) i(vdd) v(en) v(xdut.nb) v(xdut.vin) v(xdut.vg) v(xdut.vcas) v(xdut.fc) v(xdut.bp) v(xdut.bn) v(xdut.ip) v(xdut.qp)
-tran 20p 240n 0 20p
+save v(outp) v(outn) i(vdd) v(en)
+tran 25p 240n 0 25p
 write wake.raw
 meas tran idd_settled avg i(vdd) from=180n to=240n
 let p_mw = -1000 * idd_settled * @vdd[dc]
