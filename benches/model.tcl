@@ -100,10 +100,11 @@ run_deck model_ac [model_ac_deck "vecmod per-bit and 64-state .ac for the model,
     [list model_bits.raw $bitSweep $bitStates model_codes.raw $codeSweep [lmap code $codes {linsert $code 0 code}]]]
 
 # the front end waking up. FC ends up to 80 ns after EN at ss, and the
-# settled window at the end must lie well after it.
+# settled window at the end must lie well after it. The sine fits want six
+# points a period, so the step stays below 68 ps at 2.44 GHz.
 set enable 2e-9
 set stop 140e-9
-run_deck model_wake [model_wake_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $centre $enable $stop 25p]
+run_deck model_wake [model_wake_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $centre $enable $stop 50p]
 
 # bit responses
 set bitPlots [vmmeas::bench_plots model_bits.raw "AC Analysis" [llength $bitStates]]
