@@ -47,7 +47,7 @@ xdut inp inn outp outn en iref si mi0 mi1 mi2 mi3 mi4 sq mq0 mq1 mq2 mq3 mq4 vdd
 xload outp outn vddl 0 vm_load
 
 .control
-save i(vdd) v.xiref.vout#branch v(clk) v(code0) v(si) v(mi4)
+save i(vdd) v.xiref.vout#branch
 tran 1n 1.1u
 meas tran idd_pd avg i(vdd) from=100n to=1.1u
 let ipd_ua = -1e6 * idd_pd
