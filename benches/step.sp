@@ -47,7 +47,7 @@ xdut inp inn outp outn en iref si mi0 mi1 mi2 mi3 mi4 sq mq0 mq1 mq2 mq3 mq4 vdd
 xload outp outn vddl 0 vm_load
 
 .control
-save v(xdut.vcas) v(xdut.vg) v(xdut.ip) v(xdut.qp) v(xdut.sump) v(xdut.tap) v(outp)
+save v(xdut.vcas) v(xdut.vg)
 * switch sources of the first cell of each bit, which share their lines with
 * the rest of the bit; schematic names first, then the extracted core's
 * labels, and only one set exists in a run
@@ -56,7 +56,9 @@ save v(xdut.xcore.xcQ0_0.cp) v(xdut.xcore.xcQ0_0.cn) v(xdut.xcore.xcQ1_0.cp) v(x
 save v(xdut.xcore.xci0_0_cp) v(xdut.xcore.xci0_0_cn) v(xdut.xcore.xci1_0_cp) v(xdut.xcore.xci1_0_cn) v(xdut.xcore.xci2_0_cp) v(xdut.xcore.xci2_0_cn) v(xdut.xcore.xci3_0_cp) v(xdut.xcore.xci3_0_cn) v(xdut.xcore.xci4_0_cp) v(xdut.xcore.xci4_0_cn)
 save v(xdut.xcore.xcq0_0_cp) v(xdut.xcore.xcq0_0_cn) v(xdut.xcore.xcq1_0_cp) v(xdut.xcore.xcq1_0_cn) v(xdut.xcore.xcq2_0_cp) v(xdut.xcore.xcq2_0_cn) v(xdut.xcore.xcq3_0_cp) v(xdut.xcore.xcq3_0_cn) v(xdut.xcore.xcq4_0_cp) v(xdut.xcore.xcq4_0_cn)
 
-tran 20p 80n 0 20p
+* The source is quiet, so the step only has to follow the code edges and the
+* bias lines. The post-script wants ten points in the 2 ns before each step.
+tran 100p 80n 0 100p
 write step.raw
 .endc
 .end
