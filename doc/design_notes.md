@@ -184,3 +184,44 @@ With the nodeset of ENR in `vecmod`, `make all` stopped at the `gm` deck: its ge
 ## A stale GDS during the drawing
 
 A scratch script wrote `build/layout/vm_core.gds` while the core was being redrawn, and `make layout` then did not rebuild it, because the rule depends only on the layout script, so one resistive extraction was of the wrong drawing. Every figure of the redrawn core in these notes comes from a GDS that was deleted and built again by `make layout`. The rule was left as it is, since no make target writes that file from anything else.
+
+## The operating points still fall back to gmin stepping
+
+In the CI run of commit 912ffc2, 1,113 of the 1,792 operating points of the `ac` runs fell back to dynamic gmin stepping, every one at ss. A state whose direct iteration converges takes about 57 iterations and 0.83 s, and one that falls back takes about 241 iterations and 3.3 s (state 4 at ss, one `op` with rusage, on the extracted core). The cause is still open after three recorded attempts, and every bench now prints its count as `op_fallbacks`.
+
+We took the circuit apart in scratch decks at ss, each a copy of one state of the 64-state deck with `gminsteps=0 srcsteps=0` and `optran 1 0 0 0 0 0`, so that ngspice prints the last two iterates. The review's trial had kept the nodeset of ENR, and with it the `gm` deck at ss still ended with BP and BN at 1.43 and -0.45 V and the tail at -1.32 and 0.09 V. Without the nodeset the same deck converged directly in 37 iterations, and in the 64-state deck the bias and the buffer then converged in every failing state. What kept moving were the parked cells: the switch sources of the 23 cells steered to DUM in state 4 swung between 0.85 and 3.19 V, the upper value far above their own gate at 1.71 V. In such an iterate TAP equals SUMP, because no parked current flows, and the next one sends the sources back down past their level. With the bias's four outputs, the drivers' twelve lines and the buffer's tail current all replaced by ideal sources at their solved values, the whole IP converged in 11 iterations. Putting back any one of the three brought the failures back:
+
+- The real drivers, with the bias and tail ideal, failed three of four states tried (4, 5 and 8). The cells' lines reach their levels only after the drivers' logic settles, and in the iterates before that a cell can have all three switches off. Its switch source is then fed by the cascode's current alone and jumps by volts, and from above its gate the cell does not recover. A mini deck of 23 parked and 39 steered cells behind RL and RD, with ideal gate lines, converged from the default start in 15 of 15 bias points, but from a switch source started at 3.2 V it failed in 6 of 15, and with the parked cells alone in 15 of 15.
+- The real bias, with its logic, the drivers and the tail ideal, failed three of the same four states. The bias alone converges, but in 44 iterations (53 with its logic replaced by ideal levels), and its reference input is fragile: the bench's PMOS source into M21, whose gate is closed onto its drain through the IREF switch, failed at the nominal point and in 2 of 54 reference currents and supplies, because the switch carries no current and its drain and source swap from one iterate to the next. With the switch in series with the diode instead, so that it carries the reference current, the same deck converged in 8 iterations at all 54 points.
+- The buffer alone, with NB and VIN ideal, failed in 17 of 30 pairs of NB and VIN at ss. Its pair runs at about 0.15 V of overdrive on a saturated tail, so in an iterate where the pair is below threshold the step on the tail node is the tail current over the pair's subthreshold conductance, tens of volts, and the tail device then conducts backwards. An ideal tail current, or the pair at a quarter of its width, converged at all 30 points, and a tail at L = 0.18 um in 29 of 30.
+
+Three attempts on the whole 64-state deck, each without mismatch (operating points that fell back, of 64 a run; the runs at 85 C come from the hot image-ratio row, which `--corner` moves to each corner):
+
+| Run | tt | tt, 85 C | ss | ss, 85 C | ff | ff, 85 C |
+|---|---|---|---|---|---|---|
+| CI at 912ffc2: nodeset of ENR, KLU | 40 | | 64 | 40 | 33 | |
+| 1. Nodeset removed | 33 | 50 | 34 | 64 | 62 | 62 |
+| 2. ngspice's sparse solver in place of KLU, nodeset kept | 38 | 64 | 64 | 51 | 11 | 11 |
+| 2. Sparse solver, nodeset removed | 28 | 23 | 39 | 1 | 52 | 52 |
+| 3. The buffer's tail, its mirror diode and the summing stage's sinks at L = 0.18 um, with the nodeset | 39 | 55 | 64 | 45 | 25 | 25 |
+
+(`signoff sim signoff/vecmod.toml ac --corner C --samples 0` in scratch copies of commit 912ffc2, one run folder each.) No attempt removed the fallbacks or lowered them at every corner, because each moves only one of the fragile places while the parked cells fail whichever start they get. Neither a larger `gmin` (up to 1e-8) nor `nodedamping`, `oldlimit` or `itl1` up to 300 changed state 4, and ngspice does not honour an `itl1` under 100. An `rshunt` of 100 kOhm on every node did make it converge in 26 iterations, which confirms that conductance at the high-impedance nodes is what the iteration lacks, but it adds about 10 uS to each bias node and is no fix. A fix has to give the buffer's pair more overdrive or a degenerated tail, put the IREF switch in series with the reference diode, and keep a parked cell's switch source from running away while the drivers settle. The buffer is reworked for the input compression point next and the bias is drawn with the macro after it, so the changes are left to those steps, and the nodeset stays in `vecmod`, as the plan asks, until every corner and sample runs without it and without a fallback.
+
+## The 64-state sweep stays
+
+Three single-point `.ac` analyses a state at 2.40, 2.44 and 2.4835 GHz solve three operating points where the 168-point sweep solves one. Side by side at tt and 27 C, without mismatch, the sweep took 148 CPU-seconds with 40 of its 64 operating points falling back, and the three single points 314 CPU-seconds with 120 of 192 (scratch copies of commit 912ffc2, each alone on a core). While an operating point costs about 2 s, the sweep is the cheaper, so `ac` and `core` keep it and the datasheet's band plots still come from the `ac` run.
+
+## The transients' steps, chosen side by side
+
+Each transient kept its stimulus, its levels and its windows, and was run at tt without mismatch at today's step and at larger ones, with every figure held to 1% of its value at today's step, or to 0.5% of the row's limit for a figure under 5% of it, and the step error of `func` to 0.02 degree (`signoff sim signoff/vecmod.toml BENCH --corner tt --samples 0 -j 1` in a scratch copy of commit 912ffc2, three runs at a time, CPU-seconds from `/usr/bin/time`; repeated identical runs differed by up to 25%).
+
+| Bench | Steps tried | Step taken | First figure to break the bound | CPU-seconds, old step and new |
+|---|---|---|---|---|
+| `wake` | 20, 25, 30, 40 ps | 25 ps | settled amplitude, -1.05% at 30 ps | 345 and 234 |
+| `step` | 20, 25, 30, 40, 50, 100 ps | 100 ps | none (VCAS step -0.38% at 100 ps) | 199 and 67 |
+| `model`, front end | 25, 30, 40, 50, 80 ps | 50 ps | the sine fit fails at 80 ps (six points a period) | 137 and 136, the whole bench |
+| `func` | 20, 25, 30, 40 ps | 20 ps | step error +0.024 degree at 40 ps | 243 and 315 at 30 ps |
+| `p1db` | 20, 22, 25, 30, 40 ps | 20 ps | small-signal gain -1.03% at 25 ps | 250 and 248 at 22 ps |
+| `pd` | 1 ns, 1 ns with 2 ns maximum, 2, 5, 10 ns | 1 ns | power-down current +1.9% at 2 ns | 232 and 150 at 2 ns |
+
+`step` follows only the code edges and the bias lines, because its source is quiet. `func` and `p1db` keep 20 ps although a larger step passes their bound, because ngspice's error control already holds their step near 19 and 17 ps, and a larger maximum step only added rejected steps: `func` at 30 ps took 20 to 30% more CPU in both rounds, and `p1db` at 22 ps the same. `frontend` has no transient. The decks now save only what their post-scripts, measures and the datasheet's wake plot read.
