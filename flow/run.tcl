@@ -47,6 +47,13 @@ set reports [file join $work reports sky130hd vm_ctrl base]
 # Place and route. Make runs in the work folder, so that nothing the flow
 # leaves in its current folder lands in the sources.
 set flow_log [file join $work flow.log]
+
+# Under a parallel make the caller's job slots reach the flow's make, and its
+# floorplan steps then start before their inputs exist, so the flow always
+# runs one step at a time.
+foreach name {MAKEFLAGS MFLAGS} {
+    unset -nocomplain env($name)
+}
 set command [list make -C $work -f [file join $env(FLOW_HOME) Makefile] \
     DESIGN_CONFIG=[file join $here config.mk] WORK_HOME=$work VM_NETLIST=$netlist \
     [file join $results 6_final.v]]

@@ -225,3 +225,7 @@ Each transient kept its stimulus, its levels and its windows, and was run at tt 
 | `pd` | 1 ns, 1 ns with 2 ns maximum, 2, 5, 10 ns | 1 ns | power-down current +1.9% at 2 ns | 232 and 150 at 2 ns |
 
 `step` follows only the code edges and the bias lines, because its source is quiet. `func` and `p1db` keep 20 ps although a larger step passes their bound, because ngspice's error control already holds their step near 19 and 17 ps, and a larger maximum step only added rejected steps: `func` at 30 ps took 20 to 30% more CPU in both rounds, and `p1db` at 22 ps the same. `frontend` has no transient. The decks now save only what their post-scripts, measures and the datasheet's wake plot read.
+
+## The flow failed under a parallel make
+
+`make -j 3 crossings` stopped in the OpenROAD flow with "No rule to make target ... 2_1_floorplan.sdc", while `make check` builds it one step at a time and passed. The caller's job slots reached the flow's own make through MAKEFLAGS, and its floorplan steps then started out of order. `flow/run.tcl` now clears MAKEFLAGS and MFLAGS before it starts the flow, and `make -j 3 crossings` built the flow and went on.
