@@ -32,9 +32,14 @@ test oplog-3 {a log with no analysis fails} -body {
     vmmeas::op_fallbacks [spill empty.log "Note: Compatibility modes selected: hs a\nError: no such file\n"]
 } -returnCodes error -match glob -result {*no analysis in the log}
 
-test oplog-4 {a fallback ahead of every analysis fails} -body {
-    vmmeas::op_fallbacks [spill early.log "Note: Starting dynamic gmin stepping\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"]
-} -returnCodes error -match glob -result {*a fallback before any analysis}
+# the notes come through stderr and may land ahead of their analysis line
+test oplog-4 {a fallback printed ahead of its analysis still counts once} -body {
+    vmmeas::op_fallbacks [spill early.log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNote: Compatibility modes selected: hs a\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000\n Reference value :  0.00000e+00Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"]
+} -result 2
+
+test oplog-4.1 {more fallbacks than analyses fail} -body {
+    vmmeas::op_fallbacks [spill more.log "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNote: Starting source stepping\nNote: Source stepping completed\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"]
+} -returnCodes error -match glob -result {*2 operating points fell back in 1 analyses}
 
 test oplog-5 {a missing log fails} -body {
     vmmeas::op_fallbacks [file join $scratch nothing.log]

@@ -1,31 +1,36 @@
 # What ngspice said in a run's log
 
-# Operating points that fell back from the direct iteration. Every analysis
-# starts with a "Doing analysis at TEMP" line and solves one operating point,
-# and any stepping or transient start in it means that the direct iteration
-# failed, so each analysis counts once however many fallbacks it went through.
+# Operating points that fell back from the direct iteration. A failed direct
+# iteration starts a chain of fallbacks (gmin stepping, then source stepping,
+# then a transient start) that ends with the first method that completes, so
+# each chain is one operating point. The notes go to stderr and the analysis
+# lines to stdout, which interleave out of order in a log that took both, so
+# chains are told apart by their own notes alone, and the analysis lines only
+# bound the count.
 proc ::vmmeas::op_fallbacks {path} {
     set chan [open $path]
     set text [read $chan]
     close $chan
     set analyses 0
     set fallbacks 0
-    set fellBack 0
+    set inChain 0
     foreach line [split $text \n] {
-        if {[string match "Doing analysis at TEMP*" $line]} {
-            incr fallbacks $fellBack
-            set fellBack 0
-            incr analyses
-        } elseif {[regexp {^\s*(Note: )?(Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping|Go directly to gmin stepping|Transient op started)} $line]} {
-            if {!$analyses} {
-                error "$path: a fallback before any analysis"
+        incr analyses [regexp -all {Doing analysis at TEMP} $line]
+        if {[regexp {(Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping|Go directly to gmin stepping|Transient op started)} $line]} {
+            if {!$inChain} {
+                incr fallbacks
+                set inChain 1
             }
-            set fellBack 1
+        }
+        if {[regexp {(gmin stepping completed|Source stepping completed|Transient op finished successfully)} $line]} {
+            set inChain 0
         }
     }
-    incr fallbacks $fellBack
     if {!$analyses} {
         error "$path: no analysis in the log"
+    }
+    if {$fallbacks > $analyses} {
+        error "$path: $fallbacks operating points fell back in $analyses analyses"
     }
     return $fallbacks
 }
