@@ -229,3 +229,7 @@ Each transient kept its stimulus, its levels and its windows, and was run at tt 
 ## The flow failed under a parallel make
 
 `make -j 3 crossings` stopped in the OpenROAD flow with "No rule to make target ... 2_1_floorplan.sdc", while `make check` builds it one step at a time and passed. The caller's job slots reached the flow's own make through MAKEFLAGS, and its floorplan steps then started out of order. `flow/run.tcl` now clears MAKEFLAGS and MFLAGS before it starts the flow, and `make -j 3 crossings` built the flow and went on.
+
+## The fallback count failed `stab` at one crossing
+
+The first reader of `op_fallbacks` gave each "Doing analysis" line the fallback notes that followed it, and failed a log with a note ahead of every analysis line. At fast_cold `stab`'s log began with "Starting dynamic gmin stepping", because its own ngspice run writes the notes to stderr unbuffered and the analysis lines to a buffered stdout, and the bench failed in `make crossings`. The reader now tells one operating point's fallbacks apart by the notes alone: a chain starts at the first stepping or transient-start note and ends at the note of the method that completes. The analysis lines only bound the count, and a log with more chains than analyses is an error.

@@ -60,7 +60,7 @@ All procedures are in the namespace `::vmmeas`. Angles are in degrees and wrappe
 | `sta_paths path` | the paths of an OpenSTA `report_checks` report, each a dict `type` (max or min), `group`, `endpoint`, `slack`, `borrowed` |
 | `sta_worst path` | dict `setup_ns`, `hold_ns`, `worst_ns`, their endpoints, and the counts `setup_paths`, `hold_paths`, `gating_setup`, `gating_hold`, `borrowing` |
 | `route_violations log ?drc_report?` | the detailed router's last violation count, checked against the markers of its DRC report when one is given |
-| `op_fallbacks log`, `bench_op_fallbacks` | how many of a run's analyses solved their operating point only after the direct iteration failed (gmin or source stepping, or a transient start); each analysis counts once, and a log with no analysis is an error. `bench_op_fallbacks` reads `run.log` in the bench's run folder |
+| `op_fallbacks log`, `bench_op_fallbacks` | how many of a run's operating points were solved only after the direct iteration failed, each chain of fallbacks (gmin stepping, source stepping, a transient start) counting once up to the method that completes it. A log with no analysis, or with more chains than analyses, is an error. `bench_op_fallbacks` reads `run.log` in the bench's run folder |
 | `read_values path` | the rows of the sign-off tool's `values.csv`, each a dict `row`, `where`, `value`, `unit`, `netlist` |
 | `subckt_lines text name` | the lines of one subcircuit, continuations joined, from `.subckt` to `.ends` |
 | `subckt_capacitors text subckt`, `coupling capacitors first second`, `net_totals capacitors nets` | the C elements as `{node node farads}`, the summed capacitance between two sets of nets, each net's total |
