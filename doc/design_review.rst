@@ -188,3 +188,63 @@ The plan with its sections on the drawn macro and the gain taper was read agains
      - medium
      - The metal5 grid starts 4.7 um above the filter's capacitors and covers none of them, and its straps sit 7.9 um from both the I and the Q trunks.
      - ``iqcap`` in CI (``output_cap_balance``, 0.011 fF) and the image ratio rows on the redrawn core: ``image_ratio_array`` at most 1.59% at tt with eight samples, ``image_ratio_hot`` 1.00% and ``image_ratio`` 1.23%. The spread row on the filter's inner nodes comes with the macro's extraction.
+
+Review of the repaired IP
+-------------------------
+
+After the repairs of BR-1 to BR-4, the repaired IP was read again with a clean-clone CI of commit 912ffc2 and scratch simulations: the ``ac`` deck of one ss sample cut to four states with its solver options varied one at a time, the ``p1db`` staircase at tt with every stage saved, ``wake`` at ss with several line capacitances, ``make crossings``, and ``pd`` at two crossings with the logic on a supply of its own. The sign-off's cost is taken up here (RR-1, RR-2, RR-6). RR-3, RR-4, RR-5 and RR-7 belong to the work on the input compression point, which comes next. CI below means the clean-clone run of commit 5e889fe on 2026-12-21, and the run of 912ffc2 beside it is a clean clone of that commit run on the same machine in the same session.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 32 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR-1
+     - Sign-off cost. A clean-clone CI of 912ffc2 took 44.7 minutes and 12,058 CPU-seconds on one machine, and in its ``ac`` runs 1,113 of 1,792 operating points fell back to dynamic gmin stepping, all 64 at ss. A state costs about 2.7 s at ss, of which 1.45 s is the operating point.
+     - high
+     - Every bench prints ``op_fallbacks``, counted in its own log. The cause of the fallbacks was looked for with the blocks solved apart (design notes, "The operating points still fall back to gmin stepping"): the whole IP converges in 11 iterations once the bias, the drivers and the buffer's tail are ideal sources, and each of the three brings the fallbacks back on its own. Three recorded attempts on the whole deck (the nodeset removed, ngspice's sparse solver, a short-channel tail) left the count between 1 and 64 of 64 a run, so the cause stands open in the design notes and ``op_fallbacks`` stays above 0. ``make ac`` builds neither the flow nor the logic's netlist and runs at tt and 27 C alone. The transients take the largest step that keeps their figures (design notes).
+     - Clean clones of 912ffc2 and 5e889fe run one after the other on one machine (README, "Sign-off cost"): 8,593 against 7,999 CPU-seconds and 28.7 against 27.4 minutes, a cut of 7% where half was the target, so RR-1 stays open. ``op_fallbacks`` in CI: 1,113 of 1,792 in ``ac``, 137 of 192 in ``core``, 33 of 64 in ``macro``, 177 of 255 in ``model``, and 0 to 4 a run in the other benches.
+   * - RR-2
+     - ``vecmod`` carries ``.nodeset v(xbias.enr)=1.8``, an initial guess inside the product's netlist that the ``gm`` deck must lift to its top level.
+     - medium
+     - The nodeset goes only once every corner and sample converges without it and without a fallback. Without it the ``gm`` deck at ss converged directly, but the 64-state deck fell back as often (attempt 1 in the design notes), so it stays.
+     - Open. The ``ac`` runs of CI print their ``op_fallbacks``: the 28 runs fell back in 12 to 64 of their 64 operating points, 1,113 in all, the same count as at 912ffc2.
+   * - RR-6
+     - ``make crossings`` at 912ffc2 failed 2 of its 25 runs: at fast_cold and slow_low_passives ``pd`` prints ``iref_pd_ua`` near 8e-6 uA, and the sign-off refused it as a figure that seems to lack its unit's prefix.
+     - low
+     - The ``pd`` bench lists ``iref_pd_ua`` in ``as_printed``.
+     - ``make crossings`` with the benches of commit 5e889fe: none of its 25 runs failed, and ``pd`` judged ``iref_pd_ua`` at 8.70e-6 uA at fast_cold and 7.62e-6 uA at slow_low_passives.
+
+Review of the plan for sign-off cost and input compression
+----------------------------------------------------------
+
+The plan's sections on sign-off cost and input compression were read against the record above and the built IP, by reading and hand calculation. SC-1 and SC-2 belong to the input compression point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 32 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SC-3
+     - Three single-point analyses a state each solve the operating point again, which costs more than the 168-point sweep while an operating point costs about 2 s.
+     - medium
+     - A side-by-side run decided: the sweep stays (design notes, "The 64-state sweep stays"), so the datasheet's band plots keep coming from the ``ac`` run.
+     - ``ac`` at tt and 27 C without mismatch, side by side on one machine: 148 CPU-seconds for the sweep (40 of 64 operating points fell back) against 314 CPU-seconds for three single points (120 of 192).
+   * - SC-4
+     - The nodeset of ENR fixed a first-guess failure at tt, and the trials of RR-1 kept it, while a 1e12 ohm shunt is about gmin and could not expose a nearly floating node. BP and BN moving over their loads points at NB and the bias.
+     - medium
+     - ``vm_bias`` and the buffer were solved apart first. With the nodeset the ``gm`` deck at ss fails in the buffer, without it in 37 iterations it converges. The buffer alone fails in 17 of 30 bias points at ss, because its pair runs at low overdrive on a saturated tail, and the bias alone converges in 44 iterations, with a fragile reference input where the IREF switch closes M21's gate onto its drain with no current through it. A 100 kOhm shunt on every node makes the failing state converge, which shows that the iteration lacks conductance at high-impedance nodes, and a shunt that large is no fix.
+     - The scratch decks and the attempts of the design notes; ``op_fallbacks`` in CI.
+   * - SC-5
+     - Ending each transient where its figure is read would cut the ``p1db`` staircase after -12 dBm, while the compression work needs levels to -6 dBm and above.
+     - low
+     - Every transient keeps its levels and windows, and the staircase its levels to +4 dBm. Only the time step was chosen, from runs side by side at tt.
+     - The design notes' table of the steps tried. In CI ``p1db`` runs its staircase to +4 dBm at 20 ps and reads -14.37 dBm at tt as at 912ffc2, and every row moved by less than 1% from its figure at 912ffc2 except ``vg_step`` at ss, from 0.082 to 0.083 mV, one count of its last digit.

@@ -14,7 +14,7 @@ holdcurrent_vecmod is a 6-bit vector-modulator phase shifter for 2.40 to 2.4835 
 
 ## Results
 
-The polyphase filter and the 62 cells are drawn together as `vm_core` (`doc/vm_core_layout.png`), and every figure below comes from its extracted netlist, with capacitance only and no wire resistance, and the blocks around it as schematics with estimated wire loads. The figures are from the whole CI run (`.ci/run` on a clean clone of commit b80076a) of 2026-12-21, with eight fixed-seed mismatch samples at each corner for the `ac` rows. The datasheet (`doc/datasheet.md`) gives every row with its limit, its figure at each corner, its source and its run, with the noise figure, the real-number model and the plots. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high passives) and ff (1.89 V, 85 C, low passives).
+The polyphase filter and the 62 cells are drawn together as `vm_core` (`doc/vm_core_layout.png`), and every figure below comes from its extracted netlist, with capacitance only and no wire resistance, and the blocks around it as schematics with estimated wire loads. The figures are from the whole CI run (`.ci/run` on a clean clone of commit 5e889fe) of 2026-12-21, with eight fixed-seed mismatch samples at each corner for the `ac` rows. The datasheet (`doc/datasheet.md`) gives every row with its limit, its figure at each corner, its source and its run, with the noise figure, the real-number model and the plots. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high passives) and ff (1.89 V, 85 C, low passives).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ The project's own rows keep cases of the design reviews and the corner crossings
 |---|---|---|---|---|
 | Output DC across the 64 states (mV) | at most 10 | 0.57 | 0.23 | 1.10 |
 | Lowest switch source over code steps 10 to 11 and 15 to 16 (V) | at least 0.55 | 0.82 | 0.69, at 85 C 0.66 | 0.95 |
-| Largest step on VCAS over those steps (mV) | at most 5 | 1.33 | 1.15 | 1.43 |
+| Largest step on VCAS over those steps (mV) | at most 5 | 1.33 | 1.15 | 1.42 |
 | Largest step on VG over those steps (mV) | at most 5 | 0.09 | 0.08 | 0.09 |
 | Filter image ratio on the array, eight samples (%) | at most 2 | 0.96 to 1.59 | 0.31 to 0.66, at 85 C 1.00 | 0.41 to 0.84 |
 | Filter image ratio in `frontend`, code 9 (%) | at most 2 | 1.23 | 0.31 | 0.52 |
@@ -59,26 +59,9 @@ The project's own rows keep cases of the design reviews and the corner crossings
 | What the reference source gives the opened IREF pin in power-down (uA) | at most 0.1 | | | 0.0009 |
 | Register clock pulses over 100 held cycles of code (Icarus) | 0 | 0 | | |
 
-`gm` stays on the schematic by design. Over the 30 samples a corner of `make mc`, which `doc/mismatch.md` records for the circuit before the repairs of the review of the built IP, the 124 gm devices spread by 11 to 14% (one sigma) within a sample, and the mean of a sample by 4.5 to 5.9% between samples, and no sample's RMS phase error exceeds 1.12 degrees. `make mc` and `make crossings` were not run again on the redrawn core and the repaired bias.
+`gm` stays on the schematic by design. Over the 30 samples a corner of `make mc`, which `doc/mismatch.md` records for the circuit before the repairs of the review of the built IP, the 124 gm devices spread by 11 to 14% (one sigma) within a sample, and the mean of a sample by 4.5 to 5.9% between samples, and no sample's RMS phase error exceeds 1.12 degrees. `make mc` was not run again on the redrawn core and the repaired bias. `make crossings` was, with the benches of commit 5e889fe, and none of its 25 runs failed (`doc/crossings.md` still gives the figures of its run of 2026-12-20).
 
 The vecmod configuration also catches its three planted faults: the I drivers of bits 3 and 4 exchanged (`model_phase_tt`, 7.76 degrees), the model reading its table one code late (`model_phase_diff`, 6.67 to 6.85 degrees) and one step of the decoder's cosine table off by one (`logic_bench`, 224 failed checks).
-
-The CI run took 44 minutes 43 seconds on 8 cores and 12,058 CPU-seconds (11,940 of user and 119 of system time), with the benches of each configuration run in parallel and one more simulation sharing the machine. That is over the 30 minutes and the 8,000 CPU-seconds that CI is held to. The `wake` run at tt of the circuit at commit 5b7ea29, before the repairs of the review of the built IP, and of this one took 437 and 443 CPU-seconds side by side on this machine, more than twice the 199 to 205 s of the earlier CI run on another machine, so most of the rise comes from the machine, and the budget has to be made again on this one. A run of each bench, with up to eight at once, took:
-
-| Bench | Seconds a run |
-|---|---|
-| `ac` (extracted core) | 156 to 355 |
-| `core` (extracted core) | 177 to 283 |
-| `macro` (schematic) | 124 |
-| `func` | 398 to 415 |
-| `wake` | 452 to 468 |
-| `pd` (routed logic) | 271 |
-| `p1db` | 358 |
-| `step` | 132 to 159 |
-| `model` | 145 to 298 |
-| `flow` | 223 |
-| `frontend` | 9 to 33 |
-| `stab`, `gm`, `logic`, `iqcap` | 7 or less |
 
 ## Ports
 
@@ -95,6 +78,32 @@ The CI run took 44 minutes 43 seconds on 8 cores and 12,058 CPU-seconds (11,940 
 
 EN is treated as synchronous to CLK. A code presented while EN is low is loaded on the first clock edge after EN rises.
 
+## Sign-off cost
+
+CI's time goes almost all into the sign-off's simulations. Two clean clones, of commit 912ffc2 and of commit 5e889fe, ran `.ci/run` one after the other on the same 8-core machine on 2026-12-21, each alone on it: 912ffc2 took 28 minutes 41 seconds and 8,593 CPU-seconds (8,486 of user and 107 of system time), and 5e889fe 27 minutes 25 seconds and 7,999 CPU-seconds (7,894 and 104). The cut is 7%, against the half that the plan asks for. `step` at a 100 ps step and `wake` at 25 ps make it, while `func` and `p1db` keep 20 ps, because their step is held near 19 and 17 ps by ngspice's error control and a larger maximum only adds rejected steps. The `ac` runs, which take almost half, are unchanged: 1,113 of their 1,792 operating points still fall back from the direct iteration to gmin stepping, about four times as costly, for reasons that the design notes trace and leave open, and while an operating point costs that much the 168-point sweep is cheaper than three single-point analyses. Every bench prints the count as `op_fallbacks`. An earlier clean-clone run of 912ffc2 on the same machine, with scratch simulations sharing it, took 32 minutes 20 seconds and 8,526 CPU-seconds.
+
+A run of each bench took, from the first to the last file of its run folder, with the benches of each configuration run eight at a time:
+
+| Configuration | Bench | Runs | Seconds a run, 912ffc2 | Seconds a run, 5e889fe | Seconds in all, 912ffc2 | Seconds in all, 5e889fe |
+|---|---|---|---|---|---|---|
+| `vecmod` | `ac` (extracted core) | 28 | 88 to 215 | 81 to 197 | 3,852 | 3,829 |
+| `vecmod` | `wake` | 3 | 350 to 356 | 269 to 280 | 1,060 | 822 |
+| `vecmod` | `func` | 3 | 246 to 257 | 239 to 261 | 758 | 754 |
+| `vecmod` | `step` | 4 | 114 to 126 | 26 to 29 | 484 | 110 |
+| `vecmod` | `model` | 3 | 100 to 223 | 105 to 193 | 482 | 462 |
+| `vecmod` | `p1db` | 1 | 273 | 245 | 273 | 245 |
+| `vecmod` | `pd` (routed logic) | 1 | 200 | 195 | 200 | 195 |
+| `vecmod` | `flow` | 1 | 110 | 116 | 110 | 116 |
+| `vecmod` | `frontend` | 3 | 9 to 24 | 8 to 24 | 54 | 48 |
+| `vecmod` | `gm`, `stab`, `logic` | 7 | 6 or less | 6 or less | 27 | 24 |
+| `vecmod` | faults `bit_order_swapped`, `model_one_code_late`, `decoder_step_slip` | 5 | 2 to 195 | 2 to 229 | 550 | 667 |
+| `core` | `core` (extracted core) | 3 | 99 to 164 | 110 to 173 | 386 | 424 |
+| `core` | fault `q_axis_crossed`, `iqcap` | 2 | 0 to 123 | 0 to 92 | 123 | 92 |
+| `macro` | `macro` (schematic) | 1 | 69 | 48 | 69 | 48 |
+| | all | 65 | | | 8,428 | 7,835 |
+
+The same runs differ by up to about 25% from one run to the next on this machine, as the faults and `core` show, so only the changes in `wake` and `step` stand out of that.
+
 ## Using it
 
 The project needs the sign-off command `signoff`, which is installed on the build machine with ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, and the sky130A PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. Anything else (SIGNOFF OPEN while rows stand in `signoff/pending`) is not.
@@ -103,7 +112,7 @@ On a fresh machine, these two commands do all the set-up (the Debian packages th
 
 | Command | Job |
 |---|---|
-| `.ci/run ac` | the main job: the 64-state .ac run at tt with the extracted core, which prints the state table (gain, phase, errors, supply current, output DC, centre tap) and the figures |
+| `.ci/run ac` | the main job: the 64-state .ac run at tt and 27 C with the extracted core, which prints the state table (gain, phase, errors, supply current, output DC, centre tap) and the figures. It builds neither the logic's netlist nor its flow |
 | `.ci/run` | the tests: it calls `make check`, which builds everything from source, runs the tcltest tests and the core's electromigration check (`make em`), runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
 
 Once set up, `make ac` and `make check` do the same. `make all` builds the xschem netlists, the core's GDS from its Magic script, the Icarus image of the logic, the decoder's table, the synthesised netlist, the logic placed and routed by the stock OpenROAD flow (about 115 CPU-seconds) and its cell-level SPICE netlist, and the generated `ac`, `core` and `gm` decks under `build/`. A single bench at one corner runs with `signoff sim signoff/vecmod.toml BENCH --corner tt --samples 0`, and `signoff run signoff/core.toml --only drc,lvs` checks the core's drawing in under a minute.

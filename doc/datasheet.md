@@ -44,29 +44,29 @@ The polyphase filter and the 62 cells are drawn as one block, `vm_core`, and eve
 
 ## Specification
 
-The figures are from the whole CI run (`.ci/run` on a clean clone of commit b80076a, 2026-12-21), whose sign-off runs of `signoff/vecmod.toml` and `signoff/core.toml` both ended with SIGNOFF PASS. Where a cell gives a range, the row was run with eight fixed-seed mismatch samples at each corner, and the range spans the eight. "Extracted core" means that `vm_core` (the polyphase filter and the 62 cells) is simulated from its extracted netlist and the other blocks from their schematics with estimated wire loads. Model figures come from the real-number model against a .ac of the transistors with the extracted core, at the same corner and without mismatch. Every bench puts 2 pF of line capacitance on IREF. The sign-off's own table marks the rows of `signoff/vecmod.toml` "met on the schematic", because the blocks around the core are schematics, and the rows of `signoff/core.toml` "met", on the extracted layout.
+The figures are from the whole CI run (`.ci/run` on a clean clone of commit 5e889fe, 2026-12-21), whose sign-off runs of `signoff/vecmod.toml` and `signoff/core.toml` both ended with SIGNOFF PASS. Where a cell gives a range, the row was run with eight fixed-seed mismatch samples at each corner, and the range spans the eight. "Extracted core" means that `vm_core` (the polyphase filter and the 62 cells) is simulated from its extracted netlist and the other blocks from their schematics with estimated wire loads. Model figures come from the real-number model against a .ac of the transistors with the extracted core, at the same corner and without mismatch. Every bench puts 2 pF of line capacitance on IREF. The sign-off's own table marks the rows of `signoff/vecmod.toml` "met on the schematic", because the blocks around the core are schematics, and the rows of `signoff/core.toml` "met", on the extracted layout.
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| RMS phase error (deg), `rms_phase_err` | at most 4.0 | 0.54 to 0.87 | 0.38 to 0.66 | 0.39 to 0.60 | extracted core | CI, b80076a |
-| RMS gain error (dB), `rms_gain_err` | at most 1.0 | 0.09 to 0.14 | 0.07 to 0.11 | 0.08 to 0.10 | extracted core | CI, b80076a |
-| Average gain at 2.44 GHz (dB), `avg_gain` | at least -10 | -3.95 to -2.80 | -2.39 to -1.04 | -5.26 to -4.25 | extracted core | CI, b80076a |
-| Supply current spread over 64 states (%), `idd_spread` | at most 3 | 0.04 to 0.08 | 0.02 to 0.05 | 0.08 to 0.14 | extracted core | CI, b80076a |
-| Wake-up time (ns), `wake_time` | at most 150 | 60.3 | 77.9 | 48.4 | extracted core | CI, b80076a |
-| Power-down current (uA), `pd_current` | at most 2, at ff | | | 0.42 | extracted core, logic as routed cells | CI, b80076a |
-| Enabled power (mW), `power` | at most 22, at tt | 18.4 | | | extracted core | CI, b80076a |
-| Largest step error of 8 registered codes (deg), `function_tt` and `function` | at most 5.625 | 1.01 | 0.39 | 0.39 | extracted core, logic in Icarus | CI, b80076a |
-| Phase margin of the bias loops (deg), `bias_stability` | at least 60 | 109.9 | 79.9 | 112.6 | schematic | CI, b80076a |
-| Model against transistors, difference of RMS phase errors (deg), `model_match` | at most 1.0 | 0.021 | 0.009 | 0.016 | model and extracted core | CI, b80076a |
-| Failed checks of the logic's bench (3,499 checks), `logic_bench` | 0 | 0 | | | RTL and model in Icarus | CI, b80076a |
-| Outputs unknown after reset (1,008 samples), `logic_reset` | 0 | 0 | | | RTL in Icarus | CI, b80076a |
-| Violations after detailed routing, `route_clean` | 0 | 0 | | | stock OpenROAD flow | CI, b80076a |
-| Worst setup or hold slack at the slow corner, 5% derate (ns), `slack_slow` | at least 0 | 1.093 | | | routed logic, OpenSTA | CI, b80076a |
-| Worst setup or hold slack at the fast corner, 5% derate (ns), `slack_fast` | at least 0 | 0.384 | | | routed logic, OpenSTA | CI, b80076a |
-| RMS phase error in the core's own bench (deg), `core_rms_phase_err` | at most 4.0 | 0.58 | 0.33 | 0.39 | extracted core | CI, b80076a |
-| RMS phase error of the whole macro (deg), `macro_rms_phase_err` | at most 4.0, at tt | 0.60, open | | | schematic, the macro is not drawn yet | CI, b80076a |
-| Stretch: RMS phase error (deg), `rms_phase_err_stretch` | at most 2.5 | 0.87 | 0.66 | 0.60 | extracted core | CI, b80076a |
-| Stretch: input 1 dB compression (dBm), `ip1db` | at least -8, at tt | -14.4, missed | | | extracted core | CI, b80076a |
+| RMS phase error (deg), `rms_phase_err` | at most 4.0 | 0.54 to 0.87 | 0.38 to 0.66 | 0.39 to 0.60 | extracted core | CI, 5e889fe |
+| RMS gain error (dB), `rms_gain_err` | at most 1.0 | 0.09 to 0.14 | 0.07 to 0.11 | 0.08 to 0.10 | extracted core | CI, 5e889fe |
+| Average gain at 2.44 GHz (dB), `avg_gain` | at least -10 | -3.95 to -2.80 | -2.39 to -1.04 | -5.26 to -4.25 | extracted core | CI, 5e889fe |
+| Supply current spread over 64 states (%), `idd_spread` | at most 3 | 0.04 to 0.08 | 0.02 to 0.05 | 0.08 to 0.14 | extracted core | CI, 5e889fe |
+| Wake-up time (ns), `wake_time` | at most 150 | 60.3 | 77.9 | 48.4 | extracted core | CI, 5e889fe |
+| Power-down current (uA), `pd_current` | at most 2, at ff | | | 0.42 | extracted core, logic as routed cells | CI, 5e889fe |
+| Enabled power (mW), `power` | at most 22, at tt | 18.4 | | | extracted core | CI, 5e889fe |
+| Largest step error of 8 registered codes (deg), `function_tt` and `function` | at most 5.625 | 1.01 | 0.39 | 0.39 | extracted core, logic in Icarus | CI, 5e889fe |
+| Phase margin of the bias loops (deg), `bias_stability` | at least 60 | 109.9 | 79.9 | 112.6 | schematic | CI, 5e889fe |
+| Model against transistors, difference of RMS phase errors (deg), `model_match` | at most 1.0 | 0.021 | 0.009 | 0.016 | model and extracted core | CI, 5e889fe |
+| Failed checks of the logic's bench (3,499 checks), `logic_bench` | 0 | 0 | | | RTL and model in Icarus | CI, 5e889fe |
+| Outputs unknown after reset (1,008 samples), `logic_reset` | 0 | 0 | | | RTL in Icarus | CI, 5e889fe |
+| Violations after detailed routing, `route_clean` | 0 | 0 | | | stock OpenROAD flow | CI, 5e889fe |
+| Worst setup or hold slack at the slow corner, 5% derate (ns), `slack_slow` | at least 0 | 1.093 | | | routed logic, OpenSTA | CI, 5e889fe |
+| Worst setup or hold slack at the fast corner, 5% derate (ns), `slack_fast` | at least 0 | 0.384 | | | routed logic, OpenSTA | CI, 5e889fe |
+| RMS phase error in the core's own bench (deg), `core_rms_phase_err` | at most 4.0 | 0.58 | 0.33 | 0.39 | extracted core | CI, 5e889fe |
+| RMS phase error of the whole macro (deg), `macro_rms_phase_err` | at most 4.0, at tt | 0.60, open | | | schematic, the macro is not drawn yet | CI, 5e889fe |
+| Stretch: RMS phase error (deg), `rms_phase_err_stretch` | at most 2.5 | 0.87 | 0.66 | 0.60 | extracted core | CI, 5e889fe |
+| Stretch: input 1 dB compression (dBm), `ip1db` | at least -8, at tt | -14.4, missed | | | extracted core | CI, 5e889fe |
 
 The bias loops lie in `vm_bias`, which stays a schematic. The core's own row comes from its separate configuration, with the core between its own buffer and summing stage and without mismatch. The macro's row stands in `signoff/pending` until the whole analog macro is drawn, because a row of a configuration of kind analog is met only on a layout. The logic's rows are judged once and stand in the tt column: the bench and the reset test run in Icarus, and the flow's timing uses the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd, one corner loaded at a time, on the routed layout with the 50 MHz clock. The clock gate's latch borrows 5.55 ns at the slow corner, and its gating setup on the AND keeps 2.83 ns. The input compression point is a stretch row that the design does not aim at, because the buffer overdrive it needs would cost 6 dB of gain.
 
@@ -76,23 +76,23 @@ These rows keep cases from the design reviews and the corner crossings as gates.
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Output DC across the 64 states (mV), `output_dc_spread` | at most 10 | 0.57 | 0.23 | 1.10 | extracted core | CI, b80076a |
-| Lowest switch source over code steps 10 to 11 and 15 to 16 (V), `switch_source` | at least 0.55 | 0.82 | 0.69 | 0.95 | extracted core | CI, b80076a |
-| The same at ss and 85 C (V), `switch_source_hot` | at least 0.55 | | 0.66 | | extracted core | CI, b80076a |
-| Largest step on VCAS over those steps (mV), `vcas_step` | at most 5 | 1.33 | 1.15 | 1.43 | extracted core | CI, b80076a |
-| Largest step on VG over those steps (mV), `vg_step` | at most 5 | 0.09 | 0.08 | 0.09 | extracted core | CI, b80076a |
-| Filter image ratio on the array, eight samples (%), `image_ratio_array` | at most 2 | 0.96 to 1.59 | 0.31 to 0.66 | 0.41 to 0.84 | extracted core | CI, b80076a |
-| The same at ss and 85 C (%), `image_ratio_hot` | at most 2 | | 1.00 | | extracted core | CI, b80076a |
-| Filter image ratio in `frontend`, code 9 (%), `image_ratio` | at most 2 | 1.23 | 0.31 | 0.52 | extracted core | CI, b80076a |
-| Mean gm current against the replica's (%), `gm_follows_replica` | within 5 | 0.36 | -0.58 | 1.92 | schematic | CI, b80076a |
-| Model against transistors, largest phase difference of a state, no offset removed (deg), `model_phase_diff` | at most 0.55 | 0.378 | 0.311 | 0.464 | model and extracted core | CI, b80076a |
-| Model against transistors, largest gain difference of a state (dB), `model_gain_diff` | at most 0.10 | 0.079 | 0.070 | 0.085 | model and extracted core | CI, b80076a |
-| The model's own RMS phase error (deg), `model_phase_tt` | at most 4.0 | 0.562 | | | model | CI, b80076a |
-| RMS phase error of the core at tt (deg), `core_phase_tt` | at most 4.0 | 0.58 | | | extracted core | CI, b80076a |
-| Extracted I to Q coupling of the filter outputs (fF), `iq_coupling` | at most 2 | 0.363 | | | extracted core | CI, b80076a |
-| Spread of the four filter outputs' extracted totals (fF), `output_cap_balance` | at most 1.5 | 0.011 | | | extracted core | CI, b80076a |
-| Current that the reference source gives the opened IREF pin in power-down (uA), `iref_pd_current` | at most 0.1, at ff | | | 0.0009 | extracted core, logic as routed cells | CI, b80076a |
-| Register clock pulses over 100 held cycles of code (`idle_clock`) | 0 | 0 | | | RTL in Icarus | CI, b80076a |
+| Output DC across the 64 states (mV), `output_dc_spread` | at most 10 | 0.57 | 0.23 | 1.10 | extracted core | CI, 5e889fe |
+| Lowest switch source over code steps 10 to 11 and 15 to 16 (V), `switch_source` | at least 0.55 | 0.82 | 0.69 | 0.95 | extracted core | CI, 5e889fe |
+| The same at ss and 85 C (V), `switch_source_hot` | at least 0.55 | | 0.66 | | extracted core | CI, 5e889fe |
+| Largest step on VCAS over those steps (mV), `vcas_step` | at most 5 | 1.33 | 1.15 | 1.42 | extracted core | CI, 5e889fe |
+| Largest step on VG over those steps (mV), `vg_step` | at most 5 | 0.09 | 0.08 | 0.09 | extracted core | CI, 5e889fe |
+| Filter image ratio on the array, eight samples (%), `image_ratio_array` | at most 2 | 0.96 to 1.59 | 0.31 to 0.66 | 0.41 to 0.84 | extracted core | CI, 5e889fe |
+| The same at ss and 85 C (%), `image_ratio_hot` | at most 2 | | 1.00 | | extracted core | CI, 5e889fe |
+| Filter image ratio in `frontend`, code 9 (%), `image_ratio` | at most 2 | 1.23 | 0.31 | 0.52 | extracted core | CI, 5e889fe |
+| Mean gm current against the replica's (%), `gm_follows_replica` | within 5 | 0.36 | -0.58 | 1.92 | schematic | CI, 5e889fe |
+| Model against transistors, largest phase difference of a state, no offset removed (deg), `model_phase_diff` | at most 0.55 | 0.378 | 0.311 | 0.464 | model and extracted core | CI, 5e889fe |
+| Model against transistors, largest gain difference of a state (dB), `model_gain_diff` | at most 0.10 | 0.079 | 0.070 | 0.085 | model and extracted core | CI, 5e889fe |
+| The model's own RMS phase error (deg), `model_phase_tt` | at most 4.0 | 0.562 | | | model | CI, 5e889fe |
+| RMS phase error of the core at tt (deg), `core_phase_tt` | at most 4.0 | 0.58 | | | extracted core | CI, 5e889fe |
+| Extracted I to Q coupling of the filter outputs (fF), `iq_coupling` | at most 2 | 0.363 | | | extracted core | CI, 5e889fe |
+| Spread of the four filter outputs' extracted totals (fF), `output_cap_balance` | at most 1.5 | 0.011 | | | extracted core | CI, 5e889fe |
+| Current that the reference source gives the opened IREF pin in power-down (uA), `iref_pd_current` | at most 0.1, at ff | | | 0.0009 | extracted core, logic as routed cells | CI, 5e889fe |
+| Register clock pulses over 100 held cycles of code (`idle_clock`) | 0 | 0 | | | RTL in Icarus | CI, 5e889fe |
 
 `gm` opens the core in place and stays on the schematic, so that it can name every gm device. A capacitance-only extraction cannot change a DC current. `stab` also opens the reference unit's loop through the IREF switch and the line, which no row holds: 90.2, 76.5 and 90.6 degrees at tt, ss and ff.
 
@@ -118,14 +118,14 @@ where m_k is the magnitude bit, s the axis's sign bit and R_k(f) the complex res
 
 | Model parameter | tt | ss | ff |
 |---|---|---|---|
-| Wake-up delay (ns) | 15.11 | 19.76 | 12.32 |
-| Wake-up time constant (ns) | 15.31 | 19.82 | 12.08 |
+| Wake-up delay (ns) | 15.17 | 19.82 | 12.38 |
+| Wake-up time constant (ns) | 15.28 | 19.80 | 12.05 |
 | Within 0.5 dB of the settled output, after EN (ns) | 59.2 | 76.9 | 47.1 |
 | RMS phase error of the model's 64 states (deg) | 0.562 | 0.297 | 0.334 |
 | RMS phase error of the transistors' 64 states (deg) | 0.584 | 0.306 | 0.350 |
 | RMS gain error, model and transistors (dB) | 0.101 and 0.098 | 0.070 and 0.064 | 0.075 and 0.068 |
 
-Source: `model` in CI at commit b80076a, 2.44 GHz, no mismatch, except the wake-up at ss, which comes from `signoff sim signoff/vecmod.toml model --corner ss --samples 0` after the bench's transient was lengthened from 80 to 140 ns. In the CI run the fast charge at ss ended near the end of the 80 ns transient, and the fit took the plateau before it as the settled output (31.7 ns of delay and 2.3 ns of time constant, settled at 38.2 ns against the `wake` bench's 77.9 ns). The model's wake-up now ends within 1.3 ns of the `wake` bench's at every corner. From 2.3 to 2.6 GHz, with a table every 20 MHz, the model's RMS phase error stays within 0.022 degrees of the transistors' and its largest phase difference of a state below 0.39 degrees (`make model-band` at tt at commit c9e86d8, recorded with the beam sweep in the model records, before the repairs of the review of the built IP).
+Source: `model` in CI at commit 5e889fe, 2.44 GHz, no mismatch, with the front end's transient at 50 ps steps to 140 ns. Before the transient was lengthened from 80 ns, the fast charge at ss ended near its end, and the fit took the plateau before it as the settled output (38.2 ns against the `wake` bench's 77.9 ns, CI at commit b80076a). The model's wake-up ends within 1.3 ns of the `wake` bench's at every corner. From 2.3 to 2.6 GHz, with a table every 20 MHz, the model's RMS phase error stays within 0.022 degrees of the transistors' and its largest phase difference of a state below 0.39 degrees (`make model-band` at tt at commit c9e86d8, recorded with the beam sweep in the model records, before the repairs of the review of the built IP).
 
 ## Noise figure
 
