@@ -74,7 +74,7 @@ close $init
 
 set fallbacks 0
 proc run_deck {name text} {
-    global folder
+    global folder fallbacks
     foreach file [glob -nocomplain -directory $folder $name*.raw] {
         file delete $file
     }
@@ -90,7 +90,6 @@ proc run_deck {name text} {
     if {[regexp -nocase -line {^.*(error|singular|timestep too small|no convergence).*$} $log line]} {
         fail "$name: ngspice says '[string trim $line]', see $name.log"
     }
-    global fallbacks
     incr fallbacks [vmmeas::op_fallbacks [file join $folder $name.log]]
 }
 

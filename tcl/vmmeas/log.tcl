@@ -35,9 +35,7 @@ proc ::vmmeas::op_fallbacks {path} {
     return $fallbacks
 }
 
-# The same for the ngspice log of a bench's run folder (SIGNOFF_DIR, else
-# the current folder)
+# The same for the ngspice log of a bench's run folder
 proc ::vmmeas::bench_op_fallbacks {} {
-    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
-    op_fallbacks [file join $folder run.log]
+    op_fallbacks [file join [bench_folder] run.log]
 }

@@ -266,11 +266,15 @@ proc ::vmmeas::plots_named {plots plotname} {
     }
 }
 
-# The plots of one kind in a file that a bench wrote to its run folder
-# (SIGNOFF_DIR, or the current folder), which must hold exactly count of them.
+# A bench's run folder: SIGNOFF_DIR, or the current folder
+proc ::vmmeas::bench_folder {} {
+    expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}
+}
+
+# The plots of one kind in a file that a bench wrote to its run folder, which
+# must hold exactly count of them.
 proc ::vmmeas::bench_plots {file plotname count} {
-    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
-    set plots [plots_named [read_raw [file join $folder $file]] $plotname]
+    set plots [plots_named [read_raw [file join [bench_folder] $file]] $plotname]
     if {[llength $plots] != $count} {
         error "$file holds [llength $plots] plots named '$plotname', $count expected"
     }
