@@ -26,7 +26,7 @@ The two passive crossings are the ends of the filter's RC range: low resistors a
 
 Every figure below comes from the design as it stands, with the core extracted (capacitance only) and the blocks around it as schematics, without mismatch. The `stab`, `step`, `ac` and `pd` figures come from one `make crossings` run of 2026-12-20, and the `frontend` figures from `signoff sim crossings/crossings.toml frontend --corner ... --samples 0` of the same night, after `frontend` was changed to drive the extracted core. All 25 runs finished. `signoff sim` judges a bench's rows at the crossing where the row names no corners. The rows of the specification that are held at tt, ss and ff with mismatch (RMS phase and gain error, average gain, supply current spread) are not judged there, so the tables compare those figures with the specification's limits by reading.
 
-`make crossings` ran again on 2026-12-21 with the benches of commit 5e889fe, on the circuit of commit 912ffc2, and none of its 25 runs failed. Its `pd` runs read 0.94 uA of power-down current at slow_hot, the highest of the five, and 0.37 to 0.42 uA at the others, and the reference source gives the opened IREF pin 8.7e-6 uA at fast_cold and 7.6e-6 uA at slow_low_passives, which the sign-off had refused as figures without a prefix before `pd` declared it as printed. Its `ac` runs fell back to gmin stepping in 23 to 64 of their 64 operating points. The tables below still hold the run of 2026-12-20 and are renewed with the input buffer's change.
+`make crossings` ran again on 2026-12-21 with the benches of commit 5e889fe, on the circuit of commit 912ffc2 with the core extracted (capacitance only) and the other blocks as schematics, and none of its 25 runs failed. Its `pd` runs read 0.94 uA of power-down current at slow_hot, the highest of the five, and 0.37 to 0.42 uA at the others, and the reference source gives the opened IREF pin 8.7e-6 uA at fast_cold and 7.6e-6 uA at slow_low_passives, which the sign-off had refused as figures without a prefix before `pd` declared it as printed. Its `ac` runs fell back to gmin stepping in 23 to 64 of their 64 operating points. The tables below still hold the run of 2026-12-20 and are renewed with the input buffer's change.
 
 ## Bias loops (`stab`)
 

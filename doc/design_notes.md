@@ -205,15 +205,15 @@ Three attempts on the whole 64-state deck, each without mismatch (operating poin
 | 2. Sparse solver, nodeset removed | 28 | 23 | 39 | 1 | 52 | 52 |
 | 3. The buffer's tail, its mirror diode and the summing stage's sinks at L = 0.18 um, with the nodeset | 39 | 55 | 64 | 45 | 25 | 25 |
 
-(`signoff sim signoff/vecmod.toml ac --corner C --samples 0` in scratch copies of commit 912ffc2, one run folder each.) No attempt removed the fallbacks or lowered them at every corner, because each moves only one of the fragile places while the parked cells fail whichever start they get. Neither a larger `gmin` (up to 1e-8) nor `nodedamping`, `oldlimit` or `itl1` up to 300 changed state 4, and ngspice does not honour an `itl1` under 100. An `rshunt` of 100 kOhm on every node did make it converge in 26 iterations, which confirms that conductance at the high-impedance nodes is what the iteration lacks, but it adds about 10 uS to each bias node and is no fix. A fix has to give the buffer's pair more overdrive or a degenerated tail, put the IREF switch in series with the reference diode, and keep a parked cell's switch source from running away while the drivers settle. The buffer is reworked for the input compression point next and the bias is drawn with the macro after it, so the changes are left to those steps, and the nodeset stays in `vecmod`, as the plan asks, until every corner and sample runs without it and without a fallback.
+(`signoff sim signoff/vecmod.toml ac --corner C --samples 0` in scratch copies of commit 912ffc2, with the core extracted, one run folder each.) No attempt removed the fallbacks or lowered them at every corner, because each moves only one of the fragile places while the parked cells fail whichever start they get. Neither a larger `gmin` (up to 1e-8) nor `nodedamping`, `oldlimit` or `itl1` up to 300 changed state 4, and ngspice does not honour an `itl1` under 100. An `rshunt` of 100 kOhm on every node did make it converge in 26 iterations, which confirms that conductance at the high-impedance nodes is what the iteration lacks, but it adds about 10 uS to each bias node and is no fix. A fix has to give the buffer's pair more overdrive or a degenerated tail, put the IREF switch in series with the reference diode, and keep a parked cell's switch source from running away while the drivers settle. The buffer is reworked for the input compression point next and the bias is drawn with the macro after it, so the changes are left to those steps, and the nodeset stays in `vecmod`, as the plan asks, until every corner and sample runs without it and without a fallback.
 
 ## The 64-state sweep stays
 
-Three single-point `.ac` analyses a state at 2.40, 2.44 and 2.4835 GHz solve three operating points where the 168-point sweep solves one. Side by side at tt and 27 C, without mismatch, the sweep took 148 CPU-seconds with 40 of its 64 operating points falling back, and the three single points 314 CPU-seconds with 120 of 192 (scratch copies of commit 912ffc2, each alone on a core). While an operating point costs about 2 s, the sweep is the cheaper, so `ac` and `core` keep it and the datasheet's band plots still come from the `ac` run.
+Three single-point `.ac` analyses a state at 2.40, 2.44 and 2.4835 GHz solve three operating points where the 168-point sweep solves one. Side by side at tt and 27 C, without mismatch, the sweep took 148 CPU-seconds with 40 of its 64 operating points falling back, and the three single points 314 CPU-seconds with 120 of 192 (scratch copies of commit 912ffc2, with the core extracted, each alone on a core). While an operating point costs about 2 s, the sweep is the cheaper, so `ac` and `core` keep it and the datasheet's band plots still come from the `ac` run.
 
 ## The transients' steps, chosen side by side
 
-Each transient kept its stimulus, its levels and its windows, and was run at tt without mismatch at today's step and at larger ones, with every figure held to 1% of its value at today's step, or to 0.5% of the row's limit for a figure under 5% of it, and the step error of `func` to 0.02 degree (`signoff sim signoff/vecmod.toml BENCH --corner tt --samples 0 -j 1` in a scratch copy of commit 912ffc2, three runs at a time, CPU-seconds from `/usr/bin/time`; repeated identical runs differed by up to 25%).
+Each transient kept its stimulus, its levels and its windows, and was run at tt without mismatch at today's step and at larger ones, with every figure held to 1% of its value at today's step, or to 0.5% of the row's limit for a figure under 5% of it, and the step error of `func` to 0.02 degree (`signoff sim signoff/vecmod.toml BENCH --corner tt --samples 0 -j 1` in a scratch copy of commit 912ffc2, with the core extracted, three runs at a time, CPU-seconds from `/usr/bin/time`; repeated identical runs differed by up to 25%).
 
 | Bench | Steps tried | Step taken | First figure to break the bound | CPU-seconds, old step and new |
 |---|---|---|---|---|
