@@ -248,3 +248,21 @@ The plan's sections on sign-off cost and input compression were read against the
      - low
      - Every transient keeps its levels and windows, and the staircase its levels to +4 dBm. Only the time step was chosen, from runs side by side at tt.
      - The design notes' table of the steps tried. In CI ``p1db`` runs its staircase to +4 dBm at 20 ps and reads -14.37 dBm at tt as at 912ffc2, and every row moved by less than 1% from its figure at 912ffc2 except ``vg_step`` at ss, from 0.082 to 0.083 mV, one count of its last digit.
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 32 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DS-1
+     - The datasheet said a held code or power-down puts no 50 MHz line on the supply; the gate's latch still switches every CLK edge.
+     - low
+     - It now says CLK's harmonics remain; stop CLK.
+     - Read in ``vm_ctrl``; nothing run.

@@ -15,7 +15,7 @@ holdcurrent_vecmod is a 6-bit vector-modulator phase shifter for 2.40 to 2.4835 
 | RST_N | input | asynchronous reset of the steering register to code 0, active low |
 | CODE<5:0> | input | phase code, the output lags by CODE x 5.625 degrees |
 
-CLK, RST_N and CODE<5:0> belong to the steering logic (`vm_ctrl`), which decodes the code into a sign and a 5-bit magnitude for each axis and registers them. The analog subcircuit `vecmod` in `spice/vecmod.spice` has the other ports of the table and takes the register's outputs SI, MI<4:0>, SQ and MQ<4:0> in place of the three logic ports. The `ac` and `noise` benches drive those steering inputs directly, through 1 kOhm for the register's output resistance, and `func` runs the logic in Icarus beside the transistors. EN is treated as synchronous to CLK, and a code presented while EN is low is loaded on the first clock edge after EN rises. The register is clocked only while EN is high and the state decoded from CODE differs from the registered one. With a held code, or in power-down, only the clock gate's latch sees CLK, so the logic puts no 50 MHz line spectrum on the supply, whose 48th and 49th harmonics would fall at 2.40 and 2.45 GHz. Reset still sets code 0.
+CLK, RST_N and CODE<5:0> belong to the steering logic (`vm_ctrl`), which decodes the code into a sign and a 5-bit magnitude for each axis and registers them. The analog subcircuit `vecmod` in `spice/vecmod.spice` has the other ports of the table and takes the register's outputs SI, MI<4:0>, SQ and MQ<4:0> in place of the three logic ports. The `ac` and `noise` benches drive those steering inputs directly, through 1 kOhm for the register's output resistance, and `func` runs the logic in Icarus beside the transistors. EN is treated as synchronous to CLK, and a code presented while EN is low is loaded on the first clock edge after EN rises. The register is clocked only while EN is high and the state decoded from CODE differs from the registered one. With a held code, or in power-down, only the clock gate's latch sees CLK. Its switching current still carries CLK's harmonics, of which the 48th and 49th fall at 2.40 and 2.45 GHz, so CLK should be stopped where no clock line may reach the supply. Reset still sets code 0.
 
 ## Operating conditions
 
